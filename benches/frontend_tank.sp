@@ -7,7 +7,7 @@ tank, input pair and rectifier at 10 mV peak
 .include ../build/xschem/rectifier.spice
 .options num_threads=1
 .options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
-.param vdd=1.2
+
 .param vcm=0.3
 
 * supplies and load

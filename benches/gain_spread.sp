@@ -11,7 +11,7 @@
 .include ../spice/rubberwake_afe.spice
 .include receiver_fixture.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
-.param vdd=1.2 amplitude=10m trim=3
+.param amplitude=10m trim=3
 vdd vdda 0 {vdd}
 
 .tran 0.2u 1.5m 0 0.2u

@@ -11,7 +11,7 @@
 .include ../spice/rubberwake_afe.spice
 .include receiver_fixture.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
-.param vdd=1.2 amplitude=0 trim=3
+.param amplitude=0 trim=3
 
 * analog supply, apart from the standard-cell load
 vdd vdda_source 0 {vdd}

@@ -11,7 +11,7 @@
 .include ../spice/rubberwake_afe.spice
 .include receiver_fixture.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
-.param vdd=1.2 amplitude=10m trim=3 ripple=0
+.param amplitude=10m trim=3 ripple=0
 
 * 50 mV peak-to-peak 1 MHz square with 10 ns edges on the rail from 0.4 ms
 vdd vdda_dc 0 {vdd}

@@ -12,7 +12,7 @@
 .include receiver_fixture.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
 * Use code 0, the lowest threshold, so a ripple-driven toggle shows at any trim
-.param vdd=1.2 amplitude=0 trim=0
+.param amplitude=0 trim=0
 .csparam vdd_half={vdd/2}
 
 * 50 mV peak-to-peak 1 MHz square with 10 ns edges on the rail from 0.4 ms

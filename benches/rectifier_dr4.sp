@@ -6,7 +6,7 @@ rectifier class-B rectification at the 4 mV and 10 mV levels
 .include ../build/xschem/rectifier.spice
 .options num_threads=1
 .options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
-.param vdd=1.2
+
 
 * supplies
 vdda vdda 0 {vdd}

@@ -5,7 +5,7 @@ rectifier loop and offset servo phase margins
 .lib cornerRES.lib res_typ
 .include ../build/xschem/rectifier.spice
 .options num_threads=1
-.param vdd=1.2
+
 
 * supplies and load
 vdda vdda 0 {vdd}

@@ -5,7 +5,7 @@
 .include ../build/xschem/squarer.spice
 .include ../build/xschem/lp_filter.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
-.param vdd=1.2
+
 
 * supply
 vdd vdda 0 {vdd}

@@ -5,7 +5,7 @@
 .include ../build/xschem/squarer.spice
 .include ../build/xschem/lp_filter.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
-.param vdd=1.2 current=5n
+.param current=5n
 
 * Each loop gain comes from Blackman's formula T = Z0/Z - 1 at the loop's input port.
 * Z0 is the same port on a twin whose loop is cut in AC by 1 F on a gate node that

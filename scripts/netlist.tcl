@@ -10,7 +10,20 @@ set home [expr {[info exists env(HOME)] && $env(HOME) ne "" ? $env(HOME) : "/tmp
 file mkdir [file join $home .xschem]
 
 set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
-set cells [lsort [glob -nocomplain -directory [file join $root xschem] *.sch]]
+# Netlist the cells named on the command line, or every cell
+if {[llength $argv] > 0} {
+    set cells {}
+    foreach name $argv {
+        set schematic [file join $root xschem $name.sch]
+        if {![file exists $schematic]} {
+            puts stderr "netlist: no schematic $schematic"
+            exit 1
+        }
+        lappend cells $schematic
+    }
+} else {
+    set cells [lsort [glob -nocomplain -directory [file join $root xschem] *.sch]]
+}
 if {[llength $cells] == 0} {
     puts stderr "netlist: no schematics in xschem/"
     exit 1
