@@ -22,5 +22,10 @@ meas tran energy avg i(vmon) from=1.1m to=1.5m
 let energy = -energy
 let energy_gain = energy * 1e9 / 100
 echo "energy_gain = $&energy_gain"
+
+* Show the energy settled before the window, since the operating point may come from the transient fallback
+meas tran energy_before avg i(vmon) from=1.0m to=1.1m
+let settle_pct = 100 * abs(-energy_before / energy - 1)
+echo "settle_pct = $&settle_pct"
 .endc
 .end

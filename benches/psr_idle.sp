@@ -21,8 +21,14 @@ vripple vdda vdda_dc pulse(-25m 25m 0.4m 10n 10n {0.5u - 10n} 1u)
 
 .tran 50n 1m 0 50n
 .control
-save v(det) v(vdda) v(xafe.xbias.pg)
+save v(det) v(vdda) v(xafe.xbias.pg) i(vmon)
 run
+
+* Show the energy settled before the ripple starts, since the operating point may come from the transient fallback
+meas tran energy_early avg i(vmon) from=0.3m to=0.35m
+meas tran energy_late avg i(vmon) from=0.35m to=0.4m
+let settle_na = 1e9 * abs(energy_late - energy_early)
+echo "settle_na = $&settle_na"
 
 * Count every det edge over the last 0.5 ms
 let high = v(det) gt vdd_half

@@ -12,12 +12,8 @@ rcoil coil lcp 106
 ctank lcp lcn 600p
 
 * trim pins strapped through 1 kohm
-vtrim2 t2 0 {vdd*floor(trim/4)}
-vtrim1 t1 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
-vtrim0 t0 0 {vdd*(trim - 2*floor(trim/2))}
-rtrim2 t2 trim2 1k
-rtrim1 t1 trim1 1k
-rtrim0 t0 trim0 1k
+.include trim_pins.spice
+xtrim trim2 trim1 trim0 0 trim_pins code={trim}
 
 * front end with the monitor pin held by the PMIC, and det into one standard-cell input on the logic rail
 xafe vdda 0 lcp lcn ibias trim2 trim1 trim0 iemon det rubberwake_afe

@@ -1,7 +1,55 @@
 Design failures
 ===============
 
-Each failure below was met in simulation of the schematics (junction areas and estimated wire loads) while the receiver was built. The front-end and logic notes (``doc/notes_frontend.md``, ``doc/notes_logic.md``) keep the failures of those blocks in more detail.
+Each failure below was met in simulation of the schematics (junction areas and estimated wire loads) while the receiver was built. The logic notes (``doc/notes_logic.md``) keep the failures of the correlator in more detail.
+
+Benches
+-------
+
+Every deck ran at 1.2 V
+   The deck benches declared ``.param vdd=1.2`` for running on their own. signoff writes the corner's ``.param vdd`` at the top of the run deck, and ngspice takes the last definition, so ``squarer_law``, ``rectifier_dr4``, ``psr_idle``, ``psr_energy`` and the loop benches ran at 1.2 V at slow_cold and fast_hot as well. The first cut's figures at those corners are therefore at the corner's process and temperature but not its supply. The decks now take ``vdd`` from signoff alone, and are run through ``signoff sim``.
+
+Input pair and first rectifier
+------------------------------
+
+Threshold sinks sized by width
+   The rectifier's threshold sinks were first sized by width (9.2 um and 6.8 um against a 2 um reference) and gave 88 nA instead of 46 nA and 34 nA. Narrow lv NMOS carry far more than their width predicts (inverse narrow-width effect), so every ratio is now made of repeated units.
+
+Both outputs on at rest
+   With equal units, a 10 um NMOS with 1 V across it carried 45% more than its diode, the lower threshold exceeded the upper one and both outputs conducted 2 nA at rest. The lower threshold then used 2 units against 4.
+
+Clipped sourcing half
+   With an output gain of 1 the sourcing half clipped at the lower threshold (30 nA), so the 10 mV ratio fell to 0.86. The output devices got 2 units.
+
+Oscillation at 500 kHz
+   A gain of 4 with 16 um2 sense mirror devices oscillated, because the pole at the sense node sat near the crossover. The sense mirror was cut to 1 um2 devices, the gain to 2, and the summing node's capacitor became the dominant pole.
+
+Wide single-finger PMOS
+   A 40 um wide single-finger PMOS carried 2 nA where scaling predicts about 90 nA. Every wide PMOS is split into fingers of at most 5 um.
+
+Tail on the wrong net
+   The pair's tail resistors first ended on a net ``tail`` that was not the pin ``ib_tail``, and the tank bench showed the tail at 31 V. The net now carries the pin's name.
+
+Common mode chosen from the wrong threshold
+   The lv PMOS conducts 1.3 nA at a source-gate voltage of 0.2 V (W = L = 2 um, tt), not at 0.7 V. ``vcm`` was chosen from the measured 0.19 to 0.36 V at 150 nA.
+
+Bench sources with 100 Mohm
+   Bench current sources with 100 Mohm in parallel added about 10 nA to the rectifier's bias pins near 0.13 V and 0.3 V below the rail. Bench sources at the nA level now have 10 Gohm.
+
+Standing output at fast_hot
+   In the steering rectifier of the first cut, the sinking output devices rest near zero gate-source voltage. At fast_hot they leak about 1 nA each, and the servo settles where both halves leak equally, so the rectifier gave about 10 nA at zero input, whose energy sat above every trim threshold. ``det`` stayed high and the 10 mV frame never woke. The following changes to that rectifier were tried and not kept:
+
+   - The source of the sense device on the raised source node of the sinking devices degenerated it by the output current itself, and the 4 mV ratio fell to 0.02.
+   - A raised source node fed by its own copy of the sense current latched the loop (2 uA at zero input at tt), most likely because the sinking devices left saturation with the summing node at 0.12 to 0.19 V.
+   - Shorter output and diode devices raised the phase margin above 51 degrees but raised the fast_hot leakage to 17.8 nA.
+   - A larger summing-node capacitor raised the phase margin by 4 to 7 degrees but cut the 4 mV ratio to 0.67 at tt and 0.08 at slow_cold.
+   - Sizing alone cannot fix the leakage, because the lv NMOS units leak mainly through a part that barely scales with W/L, while 100 mV of negative gate-source voltage cuts it about 47 times.
+   - A raised source node held by an NMOS diode cut the fast_hot idle output to 1.5 nA, but the diode halved the sense gain and the 4 mV ratio at tt fell to 0.03.
+   - A raised source node pulled up by a wide NMOS with its gate on its source met every rectifier figure with the summing node at 0.45 V, but the pair's drains then left saturation and its peak at 10 mV fell from 29.7 to 21.7 nA.
+   - With the summing node at 0.33 to 0.39 V the pair kept 29 nA, but at fast_hot the cell had a second stable state with about 1 uA in the outputs.
+   - A PMOS current limiter in series with the sense copy removed the latch, but left the sense copy in triode, and the 4 mV ratio at tt fell to 0.40.
+
+   The rectifier was redesigned after these attempts.
 
 Squarer
 -------
@@ -56,6 +104,3 @@ Time step too small
 
 Trim range off centre
    With a 4 nA comparator reference the trim search chose code 7, the top of the range, at tt. The reference is now 6 nA, and the search picks code 4 at tt and slow_cold.
-
-Standing rectifier output at fast_hot (open)
-   At fast_hot the rectifier gives about 10 nA at zero input, which the squarer turns into an energy above every trim threshold, so ``det`` stays high and the 10 mV frame never wakes. This is the ``wake_10mv`` miss at fast_hot in ``signoff/pending``.

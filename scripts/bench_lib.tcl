@@ -77,6 +77,50 @@ proc bench::simulate {deck} {
     return $text
 }
 
+# Fill the @NAME@ placeholders of a template, failing on one that is missing or left over
+proc bench::fill {text replacements} {
+    foreach {placeholder value} $replacements {
+        if {[string first $placeholder $text] < 0} {
+            error "no $placeholder in the template"
+        }
+    }
+    set text [string map $replacements $text]
+    if {[regexp {@[A-Z_]+@} $text placeholder]} {
+        error "$placeholder is left unfilled"
+    }
+    return $text
+}
+
+# Set .param lines of a deck, failing unless each name stands on exactly one line
+proc bench::set_params {text assignments} {
+    foreach {name value} $assignments {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            error "\"$name\" is not a parameter name"
+        }
+        if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?[a-zA-Z]*$} $value]} {
+            error "\"$value\" is not a number for $name"
+        }
+        set pattern "(?n)^\\.param\\s+$name\\s*=\\s*\\S+\\s*$"
+        set count [regsub -all $pattern $text ".param $name=$value" text]
+        if {$count != 1} {
+            error "$count .param lines for $name, exactly 1 needed"
+        }
+    }
+    return $text
+}
+
+# Split NAME=VALUE words into a list of names and values
+proc bench::assignments {words} {
+    set assignments {}
+    foreach word $words {
+        if {![regexp {^([^=]+)=(.*)$} $word -> name value]} {
+            error "\"$word\" is not NAME=VALUE"
+        }
+        lappend assignments $name $value
+    }
+    return $assignments
+}
+
 # Read one figure written as name = value
 proc bench::figure {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {

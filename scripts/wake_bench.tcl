@@ -5,18 +5,26 @@ source [file join [file dirname [info script]] bench_lib.tcl]
 source [file join [file dirname [info script]] trim_search.tcl]
 set root $bench::root
 
-# Write a deck from its template
-proc write_deck {template replacements} {
-    set text [string map $replacements [bench::read_text [file join $::root benches wake $template]]]
+# Write a deck from its template, with its placeholders filled and its parameters set
+proc write_deck {template replacements {assignments {}}} {
+    set text [bench::read_text [file join $::root benches wake $template]]
+    if {[catch {
+        set text [bench::set_params [bench::fill $text $replacements] $assignments]
+    } message]} {
+        bench::fail "$template: $message"
+    }
     set path [file join $bench::folder $template]
     bench::write_text $path $text
     return $path
 }
 
-if {[llength $argv] != 1 || ![string is double -strict [lindex $argv 0]]} {
-    bench::fail "usage: tclsh scripts/wake_bench.tcl AMPLITUDE_MV"
+if {[llength $argv] < 1 || ![string is double -strict [lindex $argv 0]]} {
+    bench::fail "usage: tclsh scripts/wake_bench.tcl AMPLITUDE_MV \[NAME=VALUE ...\]"
 }
 set amplitude_mv [lindex $argv 0]
+if {[catch {set overrides [bench::assignments [lrange $argv 1 end]]} message]} {
+    bench::fail $message
+}
 lassign [bench::setup] header netlist
 set folder $bench::folder
 set vvp [file join $root build logic correlator.vvp]
@@ -28,13 +36,16 @@ if {![file readable $vvp]} {
 file delete -force [file join $folder correlator.vvp]
 file link -symbolic [file join $folder correlator.vvp] $vvp
 set cosim [bench::read_text [file join $root spice correlator_cosim.spice]]
-bench::write_text [file join $folder correlator_cosim.spice] [string map [list {$ROOT/build/logic/correlator.vvp} ./correlator.vvp] $cosim]
+if {[catch {set cosim [bench::fill $cosim [list {$ROOT/build/logic/correlator.vvp} ./correlator.vvp]]} message]} {
+    bench::fail "correlator_cosim.spice: $message"
+}
+bench::write_text [file join $folder correlator_cosim.spice] $cosim
 
-set common [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @COSIM@ [file join $folder correlator_cosim.spice]]
+set corner [list @HEADER@ $header @NETLIST@ $netlist]
 
 # Measure the energy at 4 mV and the threshold of every code at 1.2 V and 27 C
-set energy [bench::figure [bench::simulate [write_deck trim_energy.sp $common]] energy_a]
-set text [bench::simulate [write_deck trim_thresholds.sp $common]]
+set energy [bench::figure [bench::simulate [write_deck trim_energy.sp $corner]] energy_a]
+set text [bench::simulate [write_deck trim_thresholds.sp [list {*}$corner @ROOT@ $root]]]
 set thresholds {}
 for {set code 0} {$code < 8} {incr code} {
     lappend thresholds [bench::figure $text threshold_$code]
@@ -49,8 +60,8 @@ puts "trim_code = $code"
 puts [format "threshold_mv = %.6g" $threshold_mv]
 
 # Send the frame at the corner's supply and temperature
-lappend common ".param amplitude=10m" ".param amplitude=${amplitude_mv}m" ".param trim=3" ".param trim=$code"
-set deck [write_deck frame.sp $common]
+set assignments [list amplitude ${amplitude_mv}m trim $code {*}$overrides]
+set deck [write_deck frame.sp [list {*}$corner @ROOT@ $root @COSIM@ [file join $folder correlator_cosim.spice]] $assignments]
 set text [bench::simulate $deck]
 puts "latency_us = [bench::figure $text latency_us]"
 puts "wakes = [bench::figure $text wakes]"

@@ -391,6 +391,56 @@ foreach {label arguments} [list \
     }} $arguments]
 }
 
+# Check the deck substitutions of the command benches
+set bench_script [file join $root scripts bench_lib.tcl]
+source $bench_script
+set frame_template [bench::read_text [file join $root benches wake frame.sp]]
+set deck_case [bench::read_text [file join $cases deck_params.sp]]
+
+check "deck: sets each parameter on its own line" {
+    set text [bench::set_params $deck_case {amplitude 4m trim 6 ibias_current 45n}]
+    same "amplitude line" [regexp -line {^\.param amplitude=4m$} $text] 1
+    same "trim line" [regexp -line {^\.param trim=6$} $text] 1
+    same "ibias line" [regexp -line {^\.param ibias_current=45n$} $text] 1
+    same "old amplitude" [regexp -line {^\.param amplitude=10m$} $text] 0
+    same "bit time kept" [regexp -line {^\.param bit_time=250u$} $text] 1
+}
+check "deck: refuses a parameter that the deck lacks" {
+    raises {bench::set_params $deck_case {amplitde 4m}} "0 .param lines for amplitde*"
+}
+check "deck: refuses a parameter set on two lines" {
+    raises {bench::set_params "$deck_case\n.param trim=2\n" {trim 6}} "2 .param lines for trim*"
+}
+check "deck: refuses a parameter that shares a line" {
+    raises {bench::set_params ".param vdd=1.2 trim=3\n" {trim 6}} "0 .param lines for trim*"
+}
+check "deck: refuses a value that is not a number" {
+    raises {bench::set_params $deck_case {trim {6 amplitude=1}}} "*is not a number for trim"
+    raises {bench::set_params $deck_case {trim &}} "*is not a number for trim"
+}
+check "deck: fills placeholders" {
+    same "filled" [bench::fill "a @ONE@ b @TWO@" {@ONE@ 1 @TWO@ 2}] "a 1 b 2"
+}
+check "deck: refuses a placeholder that the template lacks" {
+    raises {bench::fill "a @ONE@" {@ONE@ 1 @TWO@ 2}} "no @TWO@ in the template"
+}
+check "deck: refuses a placeholder left unfilled" {
+    raises {bench::fill "a @ONE@ @THREE@" {@ONE@ 1}} "@THREE@ is left unfilled"
+}
+check "deck: splits NAME=VALUE words and refuses others" {
+    same "pairs" [bench::assignments {ibias_current=45n trim=2}] {ibias_current 45n trim 2}
+    raises {bench::assignments {ibias_current}} "*is not NAME=VALUE"
+}
+check "deck: the wake frame takes amplitude, trim and ibias_current" {
+    set text [bench::set_params $frame_template {amplitude 3m trim 5 ibias_current 55n}]
+    same "amplitude" [regexp -line {^\.param amplitude=3m$} $text] 1
+    raises {bench::set_params $frame_template {ibias 55n}} "0 .param lines for ibias*"
+}
+check "wake bench: refuses an argument that is not NAME=VALUE" {
+    set result [run_script [file join $root scripts wake_bench.tcl] 10 ibias_current]
+    refused $result latency_us
+}
+
 # Run the logic tests where they exist
 set logic_script [file join $root tests logic run.tcl]
 if {[file exists $logic_script]} {

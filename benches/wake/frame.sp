@@ -4,10 +4,12 @@
 .include @ROOT@/spice/rubberwake_afe.spice
 .include @ROOT@/spice/rubberwake.spice
 .include @COSIM@
+.include @ROOT@/benches/trim_pins.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
 
 .param amplitude=10m
 .param trim=3
+.param ibias_current=50n
 .param frame_start=1m
 .param bit_time=250u
 .param edge=1u
@@ -16,7 +18,7 @@
 
 * supply and the PMIC's bias current through its source impedance
 vdd vdda 0 {vdd}
-ibias ibias 0 50n
+ibias ibias 0 {ibias_current}
 rbias ibias 0 100meg
 cbias ibias 0 1p
 
@@ -41,12 +43,7 @@ rreset reset_source rst_n 1k
 rclear wake_clr 0 10k
 
 * trim and code pins strapped through 1 kohm
-vtrim2 t2 0 {vdd*floor(trim/4)}
-vtrim1 t1 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
-vtrim0 t0 0 {vdd*(trim - 2*floor(trim/2))}
-rtrim2 t2 trim2 1k
-rtrim1 t1 trim1 1k
-rtrim0 t0 trim0 1k
+xtrim trim2 trim1 trim0 0 trim_pins code={trim}
 rcode7 code7 0 1k
 rcode6 code6 0 1k
 rcode5 code5 vdda 1k

@@ -1,6 +1,7 @@
 * trim search, rising threshold of each code
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/benches/trim_pins.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
 
 * Trim conditions: the corner's process at 1.2 V and 27 C
@@ -27,10 +28,8 @@ ie vdda e pwl(0 0 2m 80n)
 re vdda e 10g
 
 * trim pins from the code
-vt2 t2 0 {vdd*floor(code/4)}
-vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt0 t0 0 {vdd*(code-2*floor(code/2))}
-xcompare vdda 0 e t2 t1 t0 det compare_bias comparator
+xtrim trim2 trim1 trim0 0 trim_pins code={code}
+xcompare vdda 0 e trim2 trim1 trim0 det compare_bias comparator
 cdet det 0 5f
 
 .control

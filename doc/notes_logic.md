@@ -24,7 +24,6 @@ A 16-bit code is the parameter `CODE_BITS = 16`. Its taps follow the same rule (
 | figure | value |
 |---|---|
 | wake after the match reaches the register | 1 clock period |
-| wake in the demo, code 0x35 | 136.7 µs before the end of the last bit |
 | wake fall after `wake_clr` rises | 2 to 3 clock periods |
 | hold after a set, and after reset | 64 samples (1.95 ms) |
 
@@ -64,9 +63,9 @@ The model card names the compiled file as `$ROOT/build/logic/correlator.vvp`, wh
 |---|---|
 | `tclsh scripts/build_logic.tcl` | checks the three bridge files, writes `build/logic/correlator.vvp`, fails on an error or a warning |
 | `tclsh tests/logic/run.tcl` | compiles and runs both testbenches in `build/logic/tests`, last line `N passed, N failed` |
-| `ngspice -b correlator_cosim_demo.sp` in a run folder | prints `latency_us` and `wakes` in about 1 s |
+| `signoff sim signoff/rubberwake.toml wake_10mv --corner tt` | runs the receiver with the correlator in `d_cosim`, prints `trim_code`, `latency_us` and `wakes` |
 
-The demo deck loads the kit's models and `sg13g2_stdcell.spice`, which the kit's `.spiceinit` finds through its source path. Set `PDK=ihp-sg13g2` and copy the kit's `.spiceinit` beside the deck. `det` is driven through 20 kΩ into the input of `sg13g2_buf_1`, whose output feeds `correlator_digital`, as the comparator will drive it in the receiver. The demo prints `latency_us = -136.678` and `wakes = 1` at tt. Copies with the slow_cold and fast_hot models, supply and temperature printed the same figures.
+In the wake benches, `det` passes through the input of `sg13g2_buf_1`, whose output feeds `correlator_digital`, as the comparator drives it in the receiver.
 
 `tests/logic/correlator_tb.sv` runs 42 cases: the code at nominal and ±2% bit rates at four clock phases, a `det` that is correct only 60 µs around each bit centre at eight phases, the reversed code, code 0xAC, code 0x00 against silence and random bits, a clear during the match, a steady match, a repeated pattern inside the hold, a clear at five points of a second frame, reset in a frame, reset while `wake` is set, six clears at random offsets to the clock, and the 16-bit code. `tests/logic/reset_tb.sv` holds every input but `rst_n` unknown during reset, then runs 400 cycles of random inputs for each of four seeds, and counts unknown values of `wake` and of the wrapper's `out`.
 
