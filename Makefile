@@ -2,13 +2,21 @@
 
 CONFIG := signoff/rubberwake.toml
 
-.PHONY: all netlist logic test wake signoff clean
+.PHONY: all netlist logic test wake signoff clean records_startup powerup crossings frames_mismatch
 
-all: netlist logic
+all: netlist logic layout
 
 # Netlist every leaf cell into build/xschem
 netlist:
 	tclsh scripts/netlist.tcl
+
+# Draw the core cells into build/layout; layout_png redraws their pictures in doc
+.PHONY: layout layout_png
+layout: netlist
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/layout_core.tcl
+
+layout_png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
 
 # Compile the correlator for d_cosim into build/logic
 logic:
@@ -25,6 +33,22 @@ wake: all
 # Run the whole sign-off
 signoff: all
 	signoff run $(CONFIG)
+
+# Record the slow-ramp and late-sink start-up runs in doc/records
+records_startup: netlist
+	tclsh scripts/records_startup.tcl
+
+# Record the receiver's power-up at zero input in doc/records
+powerup: all
+	tclsh scripts/records_powerup.tcl
+
+# Run every block's shortest testbench at the crossings, and the wake frames at the bias current limits
+crossings: all
+	tclsh scripts/records_crossings.tcl
+
+# Send the 3 mV and 10 mV frames to 30 mismatch samples
+frames_mismatch: all
+	tclsh scripts/records_frames.tcl
 
 clean:
 	rm -rf build

@@ -1,0 +1,174 @@
+# Record helpers
+
+namespace eval records {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable parallel 2
+    variable cells {bias_gen gm_pair rectifier squarer lp_filter comparator}
+    variable options "method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14"
+}
+
+proc records::say {message} {
+    puts "[file rootname [file tail $::argv0]]: $message"
+    flush stdout
+}
+
+proc records::fail {message} {
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
+    exit 1
+}
+
+proc records::read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc records::write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Write a corner header with the kit's corner files, as signoff does
+proc records::header {path process temp vdd passives seed {mismatch 0}} {
+    variable options
+    if {![info exists ::env(PDK_ROOT)]} {
+        records::fail "PDK_ROOT is not set"
+    }
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set suffix [expr {$mismatch ? "_mismatch" : ""}]
+    set mos mos_$process$suffix
+    set lines [list "* run at $process, $vdd V, $temp C, res $passives, cap $passives, seed $seed" \
+        ".lib [file join $models cornerMOSlv.lib] $mos" \
+        ".lib [file join $models cornerMOShv.lib] mos_$process" \
+        ".lib [file join $models cornerRES.lib] res_$passives$suffix" \
+        ".lib [file join $models cornerCAP.lib] cap_$passives$suffix" \
+        ".lib [file join $models cornerHBT.lib] hbt_$passives" \
+        ".lib [file join $models cornerDIO.lib] dio_$process" \
+        ".include [file join $models sg13g2_bondpad.lib]" \
+        ".option seed=$seed $options" \
+        ".temp $temp" \
+        ".param vdd=$vdd"]
+    records::write_text $path "[join $lines \n]\n"
+    return $path
+}
+
+# Write a netlist that includes every analog cell and the kit's standard cells
+proc records::netlist {path} {
+    variable root
+    variable cells
+    set lines [list "* cells of the receiver"]
+    foreach cell $cells {
+        set file [file join $root build xschem $cell.spice]
+        if {![file readable $file]} {
+            records::fail "$file is missing; run make netlist first"
+        }
+        lappend lines ".include $file"
+    }
+    lappend lines ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
+    records::write_text $path "[join $lines \n]\n"
+    return $path
+}
+
+# Turn a bench deck into a run deck for a header: its own models, cells and temperature give way
+proc records::corner_deck {deck folder header netlist {assignments {}}} {
+    set directory [file dirname [file normalize $deck]]
+    set text [records::read_text $deck]
+    foreach {name value} $assignments {
+        set pattern "(?n)^\\.param\\s+$name\\s*=\\s*\\S+\\s*$"
+        if {[regsub -all $pattern $text ".param $name=$value" text] != 1} {
+            records::fail "[file tail $deck] has no single .param line for $name"
+        }
+    }
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.lib\s} $line] || [regexp -nocase {^\s*\.temp\s} $line]
+            || [regexp -nocase {^\s*\.include\s+\S*build/xschem/} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $directory $path]"
+        }
+        lappend lines $line
+    }
+    set lines [linsert $lines 1 ".include $header" ".include $netlist"]
+    set path [file join $folder run.sp]
+    records::write_text $path [join $lines \n]
+    return $path
+}
+
+proc records::quote {word} {
+    return "'[string map [list ' '\\''] $word]'"
+}
+
+# Run jobs of {label folder environment command}, two at a time, each logging to folder/run.log
+proc records::run {jobs} {
+    variable root
+    variable parallel
+    set results [dict create]
+    set queue $jobs
+    while {[llength $queue] > 0} {
+        set batch [lrange $queue 0 [expr {$parallel - 1}]]
+        set queue [lrange $queue $parallel end]
+        set running {}
+        foreach job $batch {
+            lassign $job label folder environment command
+            file mkdir $folder
+            set log [file join $folder run.log]
+
+            # Load the kit's device models in every run folder, as a plain ngspice run needs
+            file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+            set words [list PDK=ihp-sg13g2]
+            foreach {name value} $environment {
+                lappend words [records::quote "$name=$value"]
+            }
+            foreach word $command {
+                lappend words [records::quote $word]
+            }
+            set script "cd [records::quote $root] && exec env [join $words] > [records::quote $log] 2>&1"
+            records::say "running $label"
+            lappend running $label $log [open [list | /bin/sh -c $script] r]
+        }
+        foreach {label log channel} $running {
+            set status ok
+            if {[catch {close $channel}]} {
+                set status failed
+            }
+            set text [expr {[file readable $log] ? [records::read_text $log] : ""}]
+            foreach line [split $text \n] {
+                if {[regexp {^\s*(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\) aborted} $line]} {
+                    set status failed
+                }
+            }
+            records::say "$label: $status"
+            dict set results $label [list $status $text]
+        }
+    }
+    return $results
+}
+
+# Read a figure written as name = value, or an empty string
+proc records::figure {text name} {
+    set value ""
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> found] && [string is double -strict $found]} {
+            set value $found
+        }
+    }
+    return $value
+}
+
+# Write a record table in Markdown with its command and date
+proc records::table {path title intro command header rows} {
+    set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    set lines [list "# $title" "" $intro "" "Made by `$command` on $date from the schematics." ""]
+    lappend lines "| [join $header { | }] |"
+    lappend lines "|[string repeat {---|} [llength $header]]"
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    records::write_text $path "[join $lines \n]\n"
+    records::say "wrote $path"
+}

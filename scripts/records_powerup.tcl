@@ -1,0 +1,72 @@
+#!/usr/bin/env tclsh
+# Power-up record
+
+source [file join [file dirname [info script]] records_lib.tcl]
+set root $records::root
+set out [file join $root build records powerup]
+file delete -force $out
+set vvp [file join $root build logic correlator.vvp]
+if {![file readable $vvp]} {
+    records::fail "$vvp is missing; run make first"
+}
+
+# List the corners as process, temperature, supply and passives
+set corners {
+    {tt tt 27 1.2 typ}
+    {slow_cold ss 0 1.08 wcs}
+    {fast_hot ff 70 1.32 bcs}
+}
+set template [records::read_text [file join $root benches powerup.sp]]
+set cosim [records::read_text [file join $root spice correlator_cosim.spice]]
+set jobs {}
+foreach corner $corners {
+    lassign $corner name process temp vdd passives
+    set folder [file join $out $name]
+    file mkdir $folder
+
+    # Link the compiled logic beside the deck, since ngspice lowers the case of sim_args paths
+    file link -symbolic [file join $folder correlator.vvp] $vvp
+    records::write_text [file join $folder correlator_cosim.spice] \
+        [string map [list {$ROOT/build/logic/correlator.vvp} ./correlator.vvp] $cosim]
+    set header [records::header [file join $folder header.spice] $process $temp $vdd $passives 1]
+    set netlist [records::netlist [file join $folder cells.spice]]
+    set deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
+        @COSIM@ [file join $folder correlator_cosim.spice]] $template]
+    records::write_text [file join $folder powerup.sp] $deck
+    lappend jobs [list $name $folder {} [list sh -c "cd [records::quote $folder] && ngspice -b powerup.sp"]]
+}
+set results [records::run $jobs]
+
+# Tabulate, failing any corner where det or wake rose
+set names {det_high_us det_peak_v wakes energy_peak_na energy_final_na}
+set rows {}
+set failures 0
+foreach corner $corners {
+    lassign $corner name process temp vdd passives
+    lassign [dict get $results $name] status text
+    set row [list $name $process $temp $vdd $passives]
+    set values {}
+    foreach figure $names {
+        set value [records::figure $text $figure]
+        if {$value eq ""} {
+            set value missing
+            set status failed
+        }
+        lappend values $value
+    }
+    lassign $values det_high peak wakes
+    if {$status eq "ok" && ($det_high > 0 || $wakes > 0)} {
+        set status failed
+    }
+    if {$status ne "ok"} {
+        incr failures
+    }
+    lappend rows [list {*}$row $status {*}$values]
+}
+records::table [file join $root doc records powerup.md] "Power-up record" \
+    "The rail ramps from 0 V to the corner's supply in 10 us at zero input, so the filter capacitor starts discharged. The bias is sunk by a kit nMOS mirror with a 50 nA reference, the trim code is 0 (the lowest threshold), the clock starts 10 us after the ramp and reset is released at 50 us. Each run lasts 2.5 ms. A corner passes when `det` never rises above half the rail and `wake` never rises. The energy figures are read from the `iemon` copy." \
+    "make powerup" \
+    {corner process temp_c vdd_v passives status det_high_us det_peak_v wakes energy_peak_na energy_final_na} $rows
+if {$failures > 0} {
+    records::fail "$failures of [llength $corners] corners failed"
+}
