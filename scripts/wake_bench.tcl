@@ -25,6 +25,12 @@ set amplitude_mv [lindex $argv 0]
 if {[catch {set overrides [bench::assignments [lrange $argv 1 end]]} message]} {
     bench::fail $message
 }
+if {[dict exists $overrides trim]} {
+    set code [dict get $overrides trim]
+    if {![string is integer -strict $code] || $code < 0 || $code >= $trim::codes} {
+        bench::fail "trim=$code is not a code from 0 to [expr {$trim::codes - 1}]"
+    }
+}
 lassign [bench::setup] header netlist
 set folder $bench::folder
 set vvp [file join $root build logic correlator.vvp]
@@ -43,24 +49,29 @@ bench::write_text [file join $folder correlator_cosim.spice] $cosim
 
 set corner [list @HEADER@ $header @NETLIST@ $netlist]
 
-# Measure the energy at 4 mV and the threshold of every code at 1.2 V and 27 C
-set energy [bench::figure [bench::simulate [write_deck trim_energy.sp $corner]] energy_a]
-set text [bench::simulate [write_deck trim_thresholds.sp [list {*}$corner @ROOT@ $root]]]
-set thresholds {}
-for {set code 0} {$code < 8} {incr code} {
-    lappend thresholds [bench::figure $text threshold_$code]
+# Take a given trim code, or search the nearest code at the corner's process, 1.2 V and 27 C
+if {[dict exists $overrides trim]} {
+    puts "wake_bench: trim code $code given, no search"
+    puts "trim_code = $code"
+} else {
+    set energy [bench::figure [bench::simulate [write_deck trim_energy.sp $corner]] energy_a]
+    set text [bench::simulate [write_deck trim_thresholds.sp [list {*}$corner @ROOT@ $root]]]
+    set thresholds {}
+    for {set index 0} {$index < $trim::codes} {incr index} {
+        lappend thresholds [bench::figure $text threshold_$index]
+    }
+    puts "wake_bench: energy at 4 mV $energy A, thresholds $thresholds A"
+    if {[catch {set code [trim::nearest $energy $thresholds]} message]} {
+        bench::fail "trim search: $message"
+    }
+    set threshold_mv [trim::threshold_mv $energy [lindex $thresholds $code]]
+    puts [format "energy_4mv_na = %.6g" [expr {$energy * 1e9}]]
+    puts "trim_code = $code"
+    puts [format "threshold_mv = %.6g" $threshold_mv]
 }
-puts "wake_bench: energy at 4 mV $energy A, thresholds $thresholds A"
-if {[catch {set code [trim::nearest $energy $thresholds]} message]} {
-    bench::fail "trim search: $message"
-}
-set threshold_mv [trim::threshold_mv $energy [lindex $thresholds $code]]
-puts [format "energy_4mv_na = %.6g" [expr {$energy * 1e9}]]
-puts "trim_code = $code"
-puts [format "threshold_mv = %.6g" $threshold_mv]
 
 # Send the frame at the corner's supply and temperature
-set assignments [list amplitude ${amplitude_mv}m trim $code {*}$overrides]
+set assignments [dict merge [dict create amplitude ${amplitude_mv}m trim $code] $overrides]
 set deck [write_deck frame.sp [list {*}$corner @ROOT@ $root @COSIM@ [file join $folder correlator_cosim.spice]] $assignments]
 set text [bench::simulate $deck]
 puts "latency_us = [bench::figure $text latency_us]"

@@ -436,6 +436,15 @@ check "deck: the wake frame takes amplitude, trim and ibias_current" {
     same "amplitude" [regexp -line {^\.param amplitude=3m$} $text] 1
     raises {bench::set_params $frame_template {ibias 55n}} "0 .param lines for ibias*"
 }
+check "wake bench: refuses a trim code out of range" {
+    foreach code {8 -1 x} {
+        set result [run_script [file join $root scripts wake_bench.tcl] 10 trim=$code]
+        refused $result latency_us
+        if {![string match "*trim=$code is not a code*" [dict get $result message]]} {
+            error "refused for another reason: [dict get $result message]"
+        }
+    }
+}
 check "wake bench: refuses an argument that is not NAME=VALUE" {
     set result [run_script [file join $root scripts wake_bench.tcl] 10 ibias_current]
     refused $result latency_us
