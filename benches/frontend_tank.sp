@@ -1,10 +1,12 @@
 tank, input pair and rectifier at 10 mV peak
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include ../build/xschem/gm_pair.spice
 .include ../build/xschem/rectifier.spice
+.include ../build/xschem/rect_mirror.spice
 .options num_threads=1
 .options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
 
@@ -39,7 +41,8 @@ cservo bservo 0 0.1p
 xpair vdda 0 lcp lcn p1 p2 tail gm_pair
 vi1 p1 i1 0
 vi2 p2 i2 0
-xrect vdda 0 i1 i2 out out2 brect bservo rectifier
+xrect vdda 0 i1 i2 brect bservo gp gn fd rectifier
+xmirror vdda 0 i1 gp i1 gn fd fd out out2 rect_mirror
 vm out nload 0
 vm2 out2 nload 0
 

@@ -1,95 +1,89 @@
-rectifier class-B rectification at the 4 mV and 10 mV levels
+rectifier delivered mean square at the 4 mV and 10 mV levels, and idle output
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include ../build/xschem/rectifier.spice
+.include ../build/xschem/rect_mirror.spice
+.include ../build/xschem/squarer.spice
 .options num_threads=1
 .options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
 
-
-* supplies
+* supply and the squarer output
 vdda vdda 0 {vdd}
-vload nload 0 0.45
+vout nout 0 0.6
 
-* 4 mV level: 12 nA peak of I1 - I2
-xa vdda 0 a1 a2 aout aout2 arect aservo rectifier
-ia1 vdda a1 dc 150n sin(150n 6n 125k)
+* rectifier, mirrors and squarer, driven by a differential current of peak amplitude
+.subckt rect_cell vdda nout params: amplitude=0
+xr vdda 0 a1 a2 rb sb gp gn fd rectifier
+xm vdda 0 a1 gp a1 gn fd fd r1 r2 rect_mirror
+ia1 vdda a1 dc 150n sin(150n {amplitude/2} 125k)
 ra1 a1 vdda 10g
 ca1 a1 vdda 0.1p
-ia2 vdda a2 dc 150n sin(150n -6n 125k)
+ia2 vdda a2 dc 150n sin(150n {-amplitude/2} 125k)
 ra2 a2 vdda 10g
 ca2 a2 vdda 0.1p
-iarect vdda arect 10n
-rarect arect vdda 10g
-carect arect vdda 0.1p
-iaservo aservo 0 20n
-raservo aservo 0 10g
-caservo aservo 0 0.1p
-vma aout nload 0
-vma2 aout2 nload 0
+irb vdda rb 10n
+rrb rb vdda 10g
+crb rb vdda 0.1p
+isb sb 0 20n
+rsb sb 0 10g
+csb sb 0 0.1p
+vm1 r1 q1 0
+vm2 r2 q2 0
+xs vdda 0 q1 q2 qref nout sq squarer
+iref vdda qref 10n
+rref vdda qref 10g
+cref vdda qref 0.1p
+isq vdda sq 10n
+rsq vdda sq 10g
+csq vdda sq 0.1p
+.ends
 
-* zero input
-xz vdda 0 z1 z2 zout zout2 zrect zservo rectifier
-iz1 vdda z1 dc 150n
-rz1 z1 vdda 10g
-cz1 z1 vdda 0.1p
-iz2 vdda z2 dc 150n
-rz2 z2 vdda 10g
-cz2 z2 vdda 0.1p
-izrect vdda zrect 10n
-rzrect zrect vdda 10g
-czrect zrect vdda 0.1p
-izservo zservo 0 20n
-rzservo zservo 0 10g
-czservo zservo 0 0.1p
-vmz zout nload 0
-vmz2 zout2 nload 0
+* 4 mV (12 nA peak), zero input, 10 mV (30 nA peak)
+xa vdda nout rect_cell amplitude=12n
+xz vdda nout rect_cell amplitude=0
+xb vdda nout rect_cell amplitude=30n
 
-* 10 mV level: 30 nA peak of I1 - I2
-xb vdda 0 b1 b2 bout bout2 brect bservo rectifier
-ib1 vdda b1 dc 150n sin(150n 15n 125k)
-rb1 b1 vdda 10g
-cb1 b1 vdda 0.1p
-ib2 vdda b2 dc 150n sin(150n -15n 125k)
-rb2 b2 vdda 10g
-cb2 b2 vdda 0.1p
-ibrect vdda brect 10n
-rbrect brect vdda 10g
-cbrect brect vdda 0.1p
-ibservo bservo 0 20n
-rbservo bservo 0 10g
-cbservo bservo 0 0.1p
-vmb bout nload 0
-vmb2 bout2 nload 0
-
-.save i(vma) i(vma2) i(vmb) i(vmb2) i(vmz)
+.save i(v.xa.vm1) i(v.xa.vm2) i(v.xb.vm1) i(v.xb.vm2) i(v.xz.vm1) i(v.xz.vm2)
 .tran 10n 400u 0 20n
 
 .control
 run
-meas tran avg_a avg i(vma) from=320u to=400u
-meas tran avg_a2 avg i(vma2) from=320u to=400u
-meas tran avg_b avg i(vmb) from=320u to=400u
-meas tran avg_b2 avg i(vmb2) from=320u to=400u
-meas tran avg_z avg i(vmz) from=320u to=400u
-let rect_idle_na = avg_z*1e9
-let rect_avg_4mv_na = avg_a*1e9
-let rect_ideal_4mv_na = 2/pi*12
-let rect_ratio_4mv = rect_avg_4mv_na/rect_ideal_4mv_na
-let rect_copy_4mv_na = avg_a2*1e9
-let rect_avg_10mv_na = avg_b*1e9
-let rect_ideal_10mv_na = 2/pi*30
-let rect_ratio_10mv = rect_avg_10mv_na/rect_ideal_10mv_na
-let rect_copy_10mv_na = avg_b2*1e9
+
+* products of the two outputs, as the squarer multiplies them
+let product_a = i(v.xa.vm1)*i(v.xa.vm2)
+let product_b = i(v.xb.vm1)*i(v.xb.vm2)
+let ms_a = 1e9
+let ms_b = 1e9
+let idle = 1e9
+let idle2 = 1e9
+let idle_early = 1e9
+let mean_a = 0
+let mean_b = 0
+meas tran ms_a avg product_a from=320u to=400u
+meas tran ms_b avg product_b from=320u to=400u
+meas tran idle avg i(v.xz.vm1) from=320u to=400u
+meas tran idle2 avg i(v.xz.vm2) from=320u to=400u
+meas tran idle_early avg i(v.xz.vm1) from=240u to=320u
+meas tran mean_a avg i(v.xa.vm1) from=320u to=400u
+meas tran mean_b avg i(v.xb.vm1) from=320u to=400u
+
+* ratios against the ideal full-wave output
+let ms_ratio_4mv = ms_a/(12e-9^2/2)
+let ms_ratio_10mv = ms_b/(30e-9^2/2)
+let rect_ratio_4mv = mean_a/(2/pi*12e-9)
+let rect_ratio_10mv = mean_b/(2/pi*30e-9)
+let rect_idle_na = idle*1e9
+let rect_idle2_na = idle2*1e9
+let settle_idle_na = abs(idle - idle_early)*1e9
 echo "rect_idle_na = $&rect_idle_na"
-echo "rect_avg_4mv_na = $&rect_avg_4mv_na"
-echo "rect_ideal_4mv_na = $&rect_ideal_4mv_na"
+echo "rect_idle2_na = $&rect_idle2_na"
+echo "settle_idle_na = $&settle_idle_na"
+echo "ms_ratio_4mv = $&ms_ratio_4mv"
+echo "ms_ratio_10mv = $&ms_ratio_10mv"
 echo "rect_ratio_4mv = $&rect_ratio_4mv"
-echo "rect_copy_4mv_na = $&rect_copy_4mv_na"
-echo "rect_avg_10mv_na = $&rect_avg_10mv_na"
-echo "rect_ideal_10mv_na = $&rect_ideal_10mv_na"
 echo "rect_ratio_10mv = $&rect_ratio_10mv"
-echo "rect_copy_10mv_na = $&rect_copy_10mv_na"
 .endc
 .end

@@ -1,9 +1,11 @@
 rectifier loop and offset servo phase margins
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include ../build/xschem/rectifier.spice
+.include ../build/xschem/rect_mirror.spice
 .options num_threads=1
 
 
@@ -20,7 +22,8 @@ vhold hold 0 0.8
 
 * rectifier loop, port i1
 
-xrc vdda 0 rc1 rc2 rcout rcout2 rcrect rcservo rectifier
+xrc vdda 0 rc1 rc2 rcrect rcservo xrcgp xrcgn xrcfd rectifier
+xrcm vdda 0 rc1 xrcgp rc1 xrcgn xrcfd xrcfd rcout rcout2 rect_mirror
 irc1 vdda rc1 dc 150n
 rrc1 rc1 vdda 10g
 crc1 rc1 vdda 0.1p
@@ -38,7 +41,8 @@ vrcm2 rcout2 nload 0
 rrchold xrc.c rchl 1e15
 lrchold rchl hold 1e9
 irctest 0 rc1 dc 0 ac 1
-xro vdda 0 ro1 ro2 roout roout2 rorect roservo rectifier
+xro vdda 0 ro1 ro2 rorect roservo xrogp xrogn xrofd rectifier
+xrom vdda 0 ro1 xrogp ro1 xrogn xrofd xrofd roout roout2 rect_mirror
 iro1 vdda ro1 dc 150n
 rro1 ro1 vdda 10g
 cro1 ro1 vdda 0.1p
@@ -56,11 +60,12 @@ vrom2 roout2 nload 0
 rrohold xro.c rohl 1e15
 lrohold rohl hold 1e9
 irotest 0 ro1 dc 0 ac 1
-crogn xro.gn 0 1
-crogp xro.gp 0 1
+crogn xrogn 0 1
+crogp xrogp 0 1
 * servo loop, port c
 
-xsc vdda 0 sc1 sc2 scout scout2 screct scservo rectifier
+xsc vdda 0 sc1 sc2 screct scservo xscgp xscgn xscfd rectifier
+xscm vdda 0 sc1 xscgp sc1 xscgn xscfd xscfd scout scout2 rect_mirror
 isc1 vdda sc1 dc 150n
 rsc1 sc1 vdda 10g
 csc1 sc1 vdda 0.1p
@@ -78,7 +83,8 @@ vscm2 scout2 nload 0
 rschold xsc.c schl 1e15
 lschold schl hold 1e9
 isctest 0 xsc.c dc 0 ac 1
-xso vdda 0 so1 so2 soout soout2 sorect soservo rectifier
+xso vdda 0 so1 so2 sorect soservo xsogp xsogn xsofd rectifier
+xsom vdda 0 so1 xsogp so1 xsogn xsofd xsofd soout soout2 rect_mirror
 iso1 vdda so1 dc 150n
 rso1 so1 vdda 10g
 cso1 so1 vdda 0.1p
@@ -110,7 +116,7 @@ alter rsohold = 1
 
 set worst_rect = 1e9
 set worst_servo = 1e9
-foreach offset 1 -1 5 -5 40 -40
+foreach offset 1 -1 5 -5 40 -40 55 -55 300 -300
   let ip = 150e-9 + $offset*0.5e-9
   let im = 150e-9 - $offset*0.5e-9
   alter irc1 dc = $&ip

@@ -4,376 +4,406 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MI2D l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MI2D l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 120 70 0 0 {name=l1 lab=i2}
-C {lab_pin.sym} 80 100 0 0 {name=l2 lab=i2}
-C {lab_pin.sym} 120 130 0 0 {name=l3 lab=vssa}
-C {lab_pin.sym} 120 100 0 0 {name=l4 lab=vssa}
-T {W/L 0.4, Vgs at 160 nA equals the node A level} 140 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 100 0 0 {name=MI2O l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
+T {I2 diode, 150 nA} 240 70 0 0 0.16 0.16 {}
+T {40 um2 for the offset} 240 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MI2O l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 380 70 0 0 {name=l5 lab=i1}
-C {lab_pin.sym} 340 100 0 0 {name=l6 lab=i2}
-C {lab_pin.sym} 380 130 0 0 {name=l7 lab=vssa}
-C {lab_pin.sym} 380 100 0 0 {name=l8 lab=vssa}
-T {matched to MI2D, 40 um2} 400 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 100 0 0 {name=CA model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 620 70 0 0 {name=l9 lab=i1}
-C {lab_pin.sym} 620 130 0 0 {name=l10 lab=vssa}
-T {0.5 pF, dominant pole of the loop} 660 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=MA l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+T {I2 onto the i1 node} 460 70 0 0 0.16 0.16 {}
+T {matched to MI2D} 460 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 740 200 0 0 {name=CA model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {0.4 pF, dominant pole} 680 70 0 0 0.16 0.16 {}
+T {sized for 45 deg against ms} 680 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MA l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 900 70 0 0 {name=l11 lab=pa}
-C {lab_pin.sym} 860 100 0 0 {name=l12 lab=i1}
-C {lab_pin.sym} 900 130 0 0 {name=l13 lab=vssa}
-C {lab_pin.sym} 900 100 0 0 {name=l14 lab=vssa}
-T {W/L 0.1 holds node A near 0.22 V at 40 nA} 920 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 100 0 0 {name=MPA l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+T {sense, about 35 nA at rest} 900 70 0 0 0.16 0.16 {}
+T {i1 near 0.2 V (tt)} 900 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 200 0 0 {name=MPA l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1160 100 0 0 {name=l15 lab=vdda}
-C {lab_pin.sym} 1160 130 0 0 {name=l16 lab=pa}
-C {lab_pin.sym} 1120 100 0 0 {name=l17 lab=pa}
-C {lab_pin.sym} 1160 70 0 0 {name=l18 lab=vdda}
-T {small, keeps the sense pole high} 1180 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=MP1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+T {sense diode} 1120 70 0 0 0.16 0.16 {}
+T {small, keeps pa fast} 1120 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MP1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1420 100 0 0 {name=l19 lab=vdda}
-C {lab_pin.sym} 1420 130 0 0 {name=l20 lab=gn}
-C {lab_pin.sym} 1380 100 0 0 {name=l21 lab=pa}
-C {lab_pin.sym} 1420 70 0 0 {name=l22 lab=vdda}
-T {copy of sense current} 1440 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 100 0 0 {name=MP2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+T {sense copy to gn} 1340 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 200 0 0 {name=MP2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1680 100 0 0 {name=l23 lab=vdda}
-C {lab_pin.sym} 1680 130 0 0 {name=l24 lab=gp}
-C {lab_pin.sym} 1640 100 0 0 {name=l25 lab=pa}
-C {lab_pin.sym} 1680 70 0 0 {name=l26 lab=vdda}
-T {copy of sense current} 1700 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 100 0 0 {name=MBN l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+T {sense copy to gp} 1560 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 200 0 0 {name=MBN l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1940 70 0 0 {name=l27 lab=ib_rect}
-C {lab_pin.sym} 1900 100 0 0 {name=l28 lab=ib_rect}
-C {lab_pin.sym} 1940 130 0 0 {name=l29 lab=vssa}
-C {lab_pin.sym} 1940 100 0 0 {name=l30 lab=vssa}
-T {unit, 10 nA reference} 1960 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 320 0 0 {name=MTHN1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+T {10 nA unit reference} 1780 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 200 0 0 {name=MTHN1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 120 290 0 0 {name=l31 lab=gn}
-C {lab_pin.sym} 80 320 0 0 {name=l32 lab=ib_rect}
-C {lab_pin.sym} 120 350 0 0 {name=l33 lab=vssa}
-C {lab_pin.sym} 120 320 0 0 {name=l34 lab=vssa}
-T {4 units, 40 nA upper edge of the dead band} 140 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 320 0 0 {name=MTHN2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+T {upper threshold unit} 2000 70 0 0 0.16 0.16 {}
+T {4 units, 40 nA} 2000 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 200 0 0 {name=MTHN2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 380 290 0 0 {name=l35 lab=gn}
-C {lab_pin.sym} 340 320 0 0 {name=l36 lab=ib_rect}
-C {lab_pin.sym} 380 350 0 0 {name=l37 lab=vssa}
-C {lab_pin.sym} 380 320 0 0 {name=l38 lab=vssa}
-T {4 units, 40 nA upper edge of the dead band} 400 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 320 0 0 {name=MTHN3 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+T {threshold unit} 2220 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=MTHN3 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 640 290 0 0 {name=l39 lab=gn}
-C {lab_pin.sym} 600 320 0 0 {name=l40 lab=ib_rect}
-C {lab_pin.sym} 640 350 0 0 {name=l41 lab=vssa}
-C {lab_pin.sym} 640 320 0 0 {name=l42 lab=vssa}
-T {4 units, 40 nA upper edge of the dead band} 660 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 320 0 0 {name=MTHN4 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+T {threshold unit} 2440 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 200 0 0 {name=MTHN4 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 900 290 0 0 {name=l43 lab=gn}
-C {lab_pin.sym} 860 320 0 0 {name=l44 lab=ib_rect}
-C {lab_pin.sym} 900 350 0 0 {name=l45 lab=vssa}
-C {lab_pin.sym} 900 320 0 0 {name=l46 lab=vssa}
-T {4 units, 40 nA upper edge of the dead band} 920 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 320 0 0 {name=MTHP1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+T {threshold unit} 2660 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 200 0 0 {name=MTHP1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1160 290 0 0 {name=l47 lab=gp}
-C {lab_pin.sym} 1120 320 0 0 {name=l48 lab=ib_rect}
-C {lab_pin.sym} 1160 350 0 0 {name=l49 lab=vssa}
-C {lab_pin.sym} 1160 320 0 0 {name=l50 lab=vssa}
-T {2 units near 1 V drain, 29 nA lower edge of the dead band} 1180 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 320 0 0 {name=MTHP2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+T {lower threshold unit} 2880 70 0 0 0.16 0.16 {}
+T {2 units, 30 nA at 1 V} 2880 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3160 200 0 0 {name=MTHP2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1420 290 0 0 {name=l51 lab=gp}
-C {lab_pin.sym} 1380 320 0 0 {name=l52 lab=ib_rect}
-C {lab_pin.sym} 1420 350 0 0 {name=l53 lab=vssa}
-C {lab_pin.sym} 1420 320 0 0 {name=l54 lab=vssa}
-T {2 units near 1 V drain, 29 nA lower edge of the dead band} 1440 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 320 0 0 {name=MDN l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+T {threshold unit} 3100 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3380 200 0 0 {name=MDN l=1u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=4.08p as=4.08p pd=24.68u ps=24.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1680 290 0 0 {name=l55 lab=gn}
-C {lab_pin.sym} 1640 320 0 0 {name=l56 lab=gn}
-C {lab_pin.sym} 1680 350 0 0 {name=l57 lab=vssa}
-C {lab_pin.sym} 1680 320 0 0 {name=l58 lab=vssa}
-T {unit W/L 0.05 keeps leakage low} 1700 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 320 0 0 {name=MNS1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+T {sunk-half diode, one unit} 3320 70 0 0 0.16 0.16 {}
+T {loop gain 2 into MB1, MB2} 3320 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 200 0 0 {name=MDP l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1940 290 0 0 {name=l59 lab=i1}
-C {lab_pin.sym} 1900 320 0 0 {name=l60 lab=gn}
-C {lab_pin.sym} 1940 350 0 0 {name=l61 lab=vssa}
-C {lab_pin.sym} 1940 320 0 0 {name=l62 lab=vssa}
-T {output device, 2 units} 1960 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 540 0 0 {name=MNS2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+T {sourced-half diode, one unit} 3540 70 0 0 0.16 0.16 {}
+T {loop gain 2 into MA1, MA2} 3540 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3820 200 0 0 {name=MNV l=1u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.816p as=0.816p pd=5.48u ps=5.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 120 510 0 0 {name=l63 lab=i1}
-C {lab_pin.sym} 80 540 0 0 {name=l64 lab=gn}
-C {lab_pin.sym} 120 570 0 0 {name=l65 lab=vssa}
-C {lab_pin.sym} 120 540 0 0 {name=l66 lab=vssa}
-T {output device, 2 units} 140 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 540 0 0 {name=MNC l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+T {servo copy, 1/10} 3760 70 0 0 0.16 0.16 {}
+T {of the sunk half} 3760 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4040 200 0 0 {name=MPV l=15u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 380 510 0 0 {name=l67 lab=pn}
-C {lab_pin.sym} 340 540 0 0 {name=l68 lab=gn}
-C {lab_pin.sym} 380 570 0 0 {name=l69 lab=vssa}
-C {lab_pin.sym} 380 540 0 0 {name=l70 lab=vssa}
-T {half copy to the output mirror} 400 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 540 0 0 {name=MNV1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+T {servo copy, 1/10} 3980 70 0 0 0.16 0.16 {}
+T {of the sourced half} 3980 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4260 200 0 0 {name=MBP l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 640 510 0 0 {name=l71 lab=c}
-C {lab_pin.sym} 600 540 0 0 {name=l72 lab=gn}
-C {lab_pin.sym} 640 570 0 0 {name=l73 lab=xn1}
-C {lab_pin.sym} 640 540 0 0 {name=l74 lab=vssa}
-T {stack of 5 units, 1/10 copy to the servo} 660 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 540 0 0 {name=MNV2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+T {20 nA servo reference} 4200 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4480 200 0 0 {name=MT l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 900 510 0 0 {name=l75 lab=xn1}
-C {lab_pin.sym} 860 540 0 0 {name=l76 lab=gn}
-C {lab_pin.sym} 900 570 0 0 {name=l77 lab=xn2}
-C {lab_pin.sym} 900 540 0 0 {name=l78 lab=vssa}
-T {stack of 5 units, 1/10 copy to the servo} 920 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 540 0 0 {name=MNV3 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+T {servo tail, 20 nA} 4420 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 200 0 0 {name=MS1 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.04p as=2.04p pd=12.68u ps=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1160 510 0 0 {name=l79 lab=xn2}
-C {lab_pin.sym} 1120 540 0 0 {name=l80 lab=gn}
-C {lab_pin.sym} 1160 570 0 0 {name=l81 lab=xn3}
-C {lab_pin.sym} 1160 540 0 0 {name=l82 lab=vssa}
-T {stack of 5 units, 1/10 copy to the servo} 1180 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 540 0 0 {name=MNV4 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+T {servo pair, two 6 um fingers} 4640 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4920 200 0 0 {name=MS2 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.04p as=2.04p pd=12.68u ps=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1420 510 0 0 {name=l83 lab=xn3}
-C {lab_pin.sym} 1380 540 0 0 {name=l84 lab=gn}
-C {lab_pin.sym} 1420 570 0 0 {name=l85 lab=xn4}
-C {lab_pin.sym} 1420 540 0 0 {name=l86 lab=vssa}
-T {stack of 5 units, 1/10 copy to the servo} 1440 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 540 0 0 {name=MNV5 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1680 510 0 0 {name=l87 lab=xn4}
-C {lab_pin.sym} 1640 540 0 0 {name=l88 lab=gn}
-C {lab_pin.sym} 1680 570 0 0 {name=l89 lab=vssa}
-C {lab_pin.sym} 1680 540 0 0 {name=l90 lab=vssa}
-T {stack of 5 units, 1/10 copy to the servo} 1700 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 540 0 0 {name=MDP l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1940 540 0 0 {name=l91 lab=vdda}
-C {lab_pin.sym} 1940 570 0 0 {name=l92 lab=gp}
-C {lab_pin.sym} 1900 540 0 0 {name=l93 lab=gp}
-C {lab_pin.sym} 1940 510 0 0 {name=l94 lab=vdda}
-T {unit W/L 0.5} 1960 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 760 0 0 {name=MPS1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 120 760 0 0 {name=l95 lab=vdda}
-C {lab_pin.sym} 120 790 0 0 {name=l96 lab=i1}
-C {lab_pin.sym} 80 760 0 0 {name=l97 lab=gp}
-C {lab_pin.sym} 120 730 0 0 {name=l98 lab=vdda}
-T {output device, 2 units} 140 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 760 0 0 {name=MPS2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 380 760 0 0 {name=l99 lab=vdda}
-C {lab_pin.sym} 380 790 0 0 {name=l100 lab=i1}
-C {lab_pin.sym} 340 760 0 0 {name=l101 lab=gp}
-C {lab_pin.sym} 380 730 0 0 {name=l102 lab=vdda}
-T {output device, 2 units} 400 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 760 0 0 {name=MPO11 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 640 760 0 0 {name=l103 lab=vdda}
-C {lab_pin.sym} 640 790 0 0 {name=l104 lab=iin}
-C {lab_pin.sym} 600 760 0 0 {name=l105 lab=gp}
-C {lab_pin.sym} 640 730 0 0 {name=l106 lab=vdda}
-T {output copy, 2 units} 660 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 760 0 0 {name=MPO12 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 900 760 0 0 {name=l107 lab=vdda}
-C {lab_pin.sym} 900 790 0 0 {name=l108 lab=iin}
-C {lab_pin.sym} 860 760 0 0 {name=l109 lab=gp}
-C {lab_pin.sym} 900 730 0 0 {name=l110 lab=vdda}
-T {output copy, 2 units} 920 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 760 0 0 {name=MPO21 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1160 760 0 0 {name=l111 lab=vdda}
-C {lab_pin.sym} 1160 790 0 0 {name=l112 lab=iin2}
-C {lab_pin.sym} 1120 760 0 0 {name=l113 lab=gp}
-C {lab_pin.sym} 1160 730 0 0 {name=l114 lab=vdda}
-T {output copy, 2 units} 1180 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 760 0 0 {name=MPO22 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1420 760 0 0 {name=l115 lab=vdda}
-C {lab_pin.sym} 1420 790 0 0 {name=l116 lab=iin2}
-C {lab_pin.sym} 1380 760 0 0 {name=l117 lab=gp}
-C {lab_pin.sym} 1420 730 0 0 {name=l118 lab=vdda}
-T {output copy, 2 units} 1440 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 760 0 0 {name=MPV1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1680 760 0 0 {name=l119 lab=vdda}
-C {lab_pin.sym} 1680 730 0 0 {name=l120 lab=vdda}
-C {lab_pin.sym} 1640 760 0 0 {name=l121 lab=gp}
-C {lab_pin.sym} 1680 790 0 0 {name=l122 lab=xp1}
-T {stack of 5 units, 1/10 copy to the servo} 1700 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 760 0 0 {name=MPV2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1940 760 0 0 {name=l123 lab=vdda}
-C {lab_pin.sym} 1940 730 0 0 {name=l124 lab=xp1}
-C {lab_pin.sym} 1900 760 0 0 {name=l125 lab=gp}
-C {lab_pin.sym} 1940 790 0 0 {name=l126 lab=xp2}
-T {stack of 5 units, 1/10 copy to the servo} 1960 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 980 0 0 {name=MPV3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 120 980 0 0 {name=l127 lab=vdda}
-C {lab_pin.sym} 120 950 0 0 {name=l128 lab=xp2}
-C {lab_pin.sym} 80 980 0 0 {name=l129 lab=gp}
-C {lab_pin.sym} 120 1010 0 0 {name=l130 lab=xp3}
-T {stack of 5 units, 1/10 copy to the servo} 140 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 980 0 0 {name=MPV4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 380 980 0 0 {name=l131 lab=vdda}
-C {lab_pin.sym} 380 950 0 0 {name=l132 lab=xp3}
-C {lab_pin.sym} 340 980 0 0 {name=l133 lab=gp}
-C {lab_pin.sym} 380 1010 0 0 {name=l134 lab=xp4}
-T {stack of 5 units, 1/10 copy to the servo} 400 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 980 0 0 {name=MPV5 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 640 980 0 0 {name=l135 lab=vdda}
-C {lab_pin.sym} 640 950 0 0 {name=l136 lab=xp4}
-C {lab_pin.sym} 600 980 0 0 {name=l137 lab=gp}
-C {lab_pin.sym} 640 1010 0 0 {name=l138 lab=c}
-T {stack of 5 units, 1/10 copy to the servo} 660 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 980 0 0 {name=MPND l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 900 980 0 0 {name=l139 lab=vdda}
-C {lab_pin.sym} 900 1010 0 0 {name=l140 lab=pn}
-C {lab_pin.sym} 860 980 0 0 {name=l141 lab=pn}
-C {lab_pin.sym} 900 950 0 0 {name=l142 lab=vdda}
-T {turns the sunk half into a sourced one} 920 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 980 0 0 {name=MPN11 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1160 980 0 0 {name=l143 lab=vdda}
-C {lab_pin.sym} 1160 1010 0 0 {name=l144 lab=iin}
-C {lab_pin.sym} 1120 980 0 0 {name=l145 lab=pn}
-C {lab_pin.sym} 1160 950 0 0 {name=l146 lab=vdda}
-T {output copy, 2 units} 1180 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 980 0 0 {name=MPN12 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1420 980 0 0 {name=l147 lab=vdda}
-C {lab_pin.sym} 1420 1010 0 0 {name=l148 lab=iin}
-C {lab_pin.sym} 1380 980 0 0 {name=l149 lab=pn}
-C {lab_pin.sym} 1420 950 0 0 {name=l150 lab=vdda}
-T {output copy, 2 units} 1440 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 980 0 0 {name=MPN21 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1680 980 0 0 {name=l151 lab=vdda}
-C {lab_pin.sym} 1680 1010 0 0 {name=l152 lab=iin2}
-C {lab_pin.sym} 1640 980 0 0 {name=l153 lab=pn}
-C {lab_pin.sym} 1680 950 0 0 {name=l154 lab=vdda}
-T {output copy, 2 units} 1700 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 980 0 0 {name=MPN22 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1940 980 0 0 {name=l155 lab=vdda}
-C {lab_pin.sym} 1940 1010 0 0 {name=l156 lab=iin2}
-C {lab_pin.sym} 1900 980 0 0 {name=l157 lab=pn}
-C {lab_pin.sym} 1940 950 0 0 {name=l158 lab=vdda}
-T {output copy, 2 units} 1960 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1200 0 0 {name=MBP l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 120 1200 0 0 {name=l159 lab=vdda}
-C {lab_pin.sym} 120 1230 0 0 {name=l160 lab=ib_servo}
-C {lab_pin.sym} 80 1200 0 0 {name=l161 lab=ib_servo}
-C {lab_pin.sym} 120 1170 0 0 {name=l162 lab=vdda}
-T {20 nA reference, W/L 0.25} 140 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1200 0 0 {name=MT l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 380 1200 0 0 {name=l163 lab=vdda}
-C {lab_pin.sym} 380 1230 0 0 {name=l164 lab=cs}
-C {lab_pin.sym} 340 1200 0 0 {name=l165 lab=ib_servo}
-C {lab_pin.sym} 380 1170 0 0 {name=l166 lab=vdda}
-T {20 nA servo tail} 400 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1200 0 0 {name=MS1 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=4.08p as=4.08p pd=24.68u ps=24.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 640 1200 0 0 {name=l167 lab=cs}
-C {lab_pin.sym} 640 1230 0 0 {name=l168 lab=i2}
-C {lab_pin.sym} 600 1200 0 0 {name=l169 lab=c}
-C {lab_pin.sym} 640 1170 0 0 {name=l170 lab=cs}
-T {W/L 12, tail keeps 0.14 V} 660 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1200 0 0 {name=MS2 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=4.08p as=4.08p pd=24.68u ps=24.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 900 1200 0 0 {name=l171 lab=cs}
-C {lab_pin.sym} 900 1230 0 0 {name=l172 lab=i1}
-C {lab_pin.sym} 860 1200 0 0 {name=l173 lab=ib_servo}
-C {lab_pin.sym} 900 1170 0 0 {name=l174 lab=cs}
-T {W/L 12} 920 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 1200 0 0 {name=CS model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 1140 1170 0 0 {name=l175 lab=c}
-C {lab_pin.sym} 1140 1230 0 0 {name=l176 lab=vdda}
-T {5 pF, servo corner near 1 kHz} 1180 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1200 0 0 {name=CPA model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 1170 0 0 {name=l177 lab=pa}
-C {lab_pin.sym} 1400 1230 0 0 {name=l178 lab=vssa}
-T {wire load estimate} 1440 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1660 1200 0 0 {name=CGN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1660 1170 0 0 {name=l179 lab=gn}
-C {lab_pin.sym} 1660 1230 0 0 {name=l180 lab=vssa}
-T {wire load estimate} 1700 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1920 1200 0 0 {name=CGP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1920 1170 0 0 {name=l181 lab=gp}
-C {lab_pin.sym} 1920 1230 0 0 {name=l182 lab=vssa}
-T {wire load estimate} 1960 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1420 0 0 {name=CPN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 100 1390 0 0 {name=l183 lab=pn}
-C {lab_pin.sym} 100 1450 0 0 {name=l184 lab=vssa}
-T {wire load estimate} 140 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 360 1420 0 0 {name=CC model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 360 1390 0 0 {name=l185 lab=c}
-C {lab_pin.sym} 360 1450 0 0 {name=l186 lab=vssa}
-T {wire load estimate} 400 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 620 1420 0 0 {name=CCS model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 620 1390 0 0 {name=l187 lab=cs}
-C {lab_pin.sym} 620 1450 0 0 {name=l188 lab=vssa}
-T {wire load estimate} 660 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 880 1420 0 0 {name=CXN1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 880 1390 0 0 {name=l189 lab=xn1}
-C {lab_pin.sym} 880 1450 0 0 {name=l190 lab=vssa}
-T {wire load estimate} 920 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 1420 0 0 {name=CXN2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1140 1390 0 0 {name=l191 lab=xn2}
-C {lab_pin.sym} 1140 1450 0 0 {name=l192 lab=vssa}
-T {wire load estimate} 1180 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1420 0 0 {name=CXN3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1400 1390 0 0 {name=l193 lab=xn3}
-C {lab_pin.sym} 1400 1450 0 0 {name=l194 lab=vssa}
-T {wire load estimate} 1440 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1660 1420 0 0 {name=CXN4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1660 1390 0 0 {name=l195 lab=xn4}
-C {lab_pin.sym} 1660 1450 0 0 {name=l196 lab=vssa}
-T {wire load estimate} 1700 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1920 1420 0 0 {name=CXP1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1920 1390 0 0 {name=l197 lab=xp1}
-C {lab_pin.sym} 1920 1450 0 0 {name=l198 lab=vssa}
-T {wire load estimate} 1960 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1640 0 0 {name=CXP2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 100 1610 0 0 {name=l199 lab=xp2}
-C {lab_pin.sym} 100 1670 0 0 {name=l200 lab=vssa}
-T {wire load estimate} 140 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 360 1640 0 0 {name=CXP3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 360 1610 0 0 {name=l201 lab=xp3}
-C {lab_pin.sym} 360 1670 0 0 {name=l202 lab=vssa}
-T {wire load estimate} 400 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 620 1640 0 0 {name=CXP4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 620 1610 0 0 {name=l203 lab=xp4}
-C {lab_pin.sym} 620 1670 0 0 {name=l204 lab=vssa}
-T {wire load estimate} 660 1680 0 0 0.2 0.2 {}
-C {iopin.sym} 100 1920 0 0 {name=p1 lab=vdda}
-C {iopin.sym} 100 1940 0 0 {name=p2 lab=vssa}
-C {ipin.sym} 100 1960 0 0 {name=p3 lab=i1}
-C {ipin.sym} 100 1980 0 0 {name=p4 lab=i2}
-C {opin.sym} 100 2000 0 0 {name=p5 lab=iin}
-C {opin.sym} 100 2020 0 0 {name=p6 lab=iin2}
-C {iopin.sym} 100 2040 0 0 {name=p7 lab=ib_rect}
-C {iopin.sym} 100 2060 0 0 {name=p8 lab=ib_servo}
+T {servo pair, reference side} 4860 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 5140 200 0 0 {name=CS model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+T {5 pF servo integrator} 5080 70 0 0 0.16 0.16 {}
+T {crossover near 1 kHz} 5080 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 5360 200 0 0 {name=CWPA model=cparasitic C=2f spiceprefix=X}
+T {wire load estimate} 5300 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 5580 200 0 0 {name=CWGN model=cparasitic C=2f spiceprefix=X}
+T {wire load estimate} 5520 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 5800 200 0 0 {name=CWGP model=cparasitic C=2f spiceprefix=X}
+T {wire load estimate} 5740 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 6020 200 0 0 {name=CWFD model=cparasitic C=2f spiceprefix=X}
+T {wire load estimate} 5960 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 6240 200 0 0 {name=CWC model=cparasitic C=2f spiceprefix=X}
+T {wire load estimate} 6180 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 6460 200 0 0 {name=CWCS model=cparasitic C=2f spiceprefix=X}
+T {wire load estimate} 6400 70 0 0 0.16 0.16 {}
+C {iopin.sym} 120 460 0 0 {name=p1 lab=vdda}
+C {iopin.sym} 120 370 0 0 {name=p2 lab=vssa}
+C {ipin.sym} 120 400 0 0 {name=p3 lab=i1}
+C {ipin.sym} 120 340 0 0 {name=p4 lab=i2}
+C {iopin.sym} 120 550 0 0 {name=p5 lab=ib_rect}
+C {iopin.sym} 120 610 0 0 {name=p6 lab=ib_servo}
+C {iopin.sym} 120 520 0 0 {name=p7 lab=gp}
+C {iopin.sym} 120 490 0 0 {name=p8 lab=gn}
+C {iopin.sym} 120 670 0 0 {name=p9 lab=fd}
+C {lab_pin.sym} 120 580 0 0 {name=l1 sig_type=std_logic lab=c}
+T {Class-B current rectifier: MA senses i1 and its copies MP1, MP2 steer past the threshold sinks into MDN or MDP} 100 -120 0 0 0.22 0.22 {}
+T {gn drives the thick-oxide sunk half and gp the sourced half in rect_mirror, whose inputs sit on i1} 100 -94 0 0 0.22 0.22 {}
+T {At rest gn is held near 40 mV by MTHN1 to MTHN4 and gp near vdda, so both halves are off} 100 -68 0 0 0.22 0.22 {}
+T {The servo integrates one tenth of each half on CS and nulls the DC of I1 - I2 through MS1, MS2} 100 -42 0 0 0.22 0.22 {}
+N 320 170 320 155 {}
+N 320 155 375 155 {}
+N 320 200 350 200 {}
+N 280 200 250 200 {}
+N 540 170 540 155 {}
+N 540 155 595 155 {}
+N 540 200 570 200 {}
+N 500 200 470 200 {}
+N 740 170 740 155 {}
+N 740 155 800 155 {}
+N 980 170 980 155 {}
+N 980 155 1035 155 {}
+N 980 200 1010 200 {}
+N 940 200 910 200 {}
+N 1200 170 1200 155 {}
+N 1200 155 1255 155 {}
+N 1200 200 1230 200 {}
+N 1160 200 1130 200 {}
+N 1420 170 1420 155 {}
+N 1420 155 1475 155 {}
+N 1420 200 1450 200 {}
+N 1380 200 1350 200 {}
+N 1640 170 1640 155 {}
+N 1640 155 1695 155 {}
+N 1640 200 1670 200 {}
+N 1600 200 1570 200 {}
+N 1860 170 1860 155 {}
+N 1860 155 1915 155 {}
+N 1860 200 1890 200 {}
+N 1820 200 1790 200 {}
+N 2080 170 2080 155 {}
+N 2080 155 2135 155 {}
+N 2080 200 2110 200 {}
+N 2040 200 2010 200 {}
+N 2300 170 2300 155 {}
+N 2300 155 2355 155 {}
+N 2300 200 2330 200 {}
+N 2260 200 2230 200 {}
+N 2520 170 2520 155 {}
+N 2520 155 2575 155 {}
+N 2520 200 2550 200 {}
+N 2480 200 2450 200 {}
+N 2740 170 2740 155 {}
+N 2740 155 2795 155 {}
+N 2740 200 2770 200 {}
+N 2700 200 2670 200 {}
+N 2960 170 2960 155 {}
+N 2960 155 3015 155 {}
+N 2960 200 2990 200 {}
+N 2920 200 2890 200 {}
+N 3180 170 3180 155 {}
+N 3180 155 3235 155 {}
+N 3180 200 3210 200 {}
+N 3140 200 3110 200 {}
+N 3400 170 3400 155 {}
+N 3400 155 3455 155 {}
+N 3400 200 3430 200 {}
+N 3360 200 3330 200 {}
+N 3620 170 3620 155 {}
+N 3620 155 3675 155 {}
+N 3620 200 3650 200 {}
+N 3580 200 3550 200 {}
+N 3840 170 3840 155 {}
+N 3840 155 3895 155 {}
+N 3840 200 3870 200 {}
+N 3800 200 3770 200 {}
+N 4060 170 4060 155 {}
+N 4060 155 4115 155 {}
+N 4060 200 4090 200 {}
+N 4020 200 3990 200 {}
+N 4280 170 4280 155 {}
+N 4280 155 4335 155 {}
+N 4280 200 4310 200 {}
+N 4240 200 4210 200 {}
+N 4500 170 4500 155 {}
+N 4500 155 4555 155 {}
+N 4500 200 4530 200 {}
+N 4460 200 4430 200 {}
+N 4720 170 4720 155 {}
+N 4720 155 4775 155 {}
+N 4720 200 4750 200 {}
+N 4680 200 4650 200 {}
+N 4940 170 4940 155 {}
+N 4940 155 4995 155 {}
+N 4940 200 4970 200 {}
+N 4900 200 4870 200 {}
+N 5140 170 5140 155 {}
+N 5140 155 5200 155 {}
+N 5360 170 5360 155 {}
+N 5360 155 5420 155 {}
+N 5580 170 5580 155 {}
+N 5580 155 5640 155 {}
+N 5800 170 5800 155 {}
+N 5800 155 5860 155 {}
+N 6020 170 6020 155 {}
+N 6020 155 6080 155 {}
+N 6240 170 6240 155 {}
+N 6240 155 6300 155 {}
+N 6460 170 6460 155 {}
+N 6460 155 6520 155 {}
+N 375 155 375 340 {}
+N 320 230 320 370 {}
+N 350 200 350 370 {}
+N 250 200 250 340 {}
+N 595 155 595 400 {}
+N 540 230 540 370 {}
+N 570 200 570 370 {}
+N 470 200 470 340 {}
+N 800 155 800 400 {}
+N 740 230 740 370 {}
+N 1035 155 1035 430 {}
+N 980 230 980 370 {}
+N 1010 200 1010 370 {}
+N 910 200 910 400 {}
+N 1255 155 1255 460 {}
+N 1200 230 1200 430 {}
+N 1230 200 1230 460 {}
+N 1130 200 1130 430 {}
+N 1475 155 1475 460 {}
+N 1420 230 1420 490 {}
+N 1450 200 1450 460 {}
+N 1350 200 1350 430 {}
+N 1695 155 1695 460 {}
+N 1640 230 1640 520 {}
+N 1670 200 1670 460 {}
+N 1570 200 1570 430 {}
+N 1915 155 1915 550 {}
+N 1860 230 1860 370 {}
+N 1890 200 1890 370 {}
+N 1790 200 1790 550 {}
+N 2135 155 2135 490 {}
+N 2080 230 2080 370 {}
+N 2110 200 2110 370 {}
+N 2010 200 2010 550 {}
+N 2355 155 2355 490 {}
+N 2300 230 2300 370 {}
+N 2330 200 2330 370 {}
+N 2230 200 2230 550 {}
+N 2575 155 2575 490 {}
+N 2520 230 2520 370 {}
+N 2550 200 2550 370 {}
+N 2450 200 2450 550 {}
+N 2795 155 2795 490 {}
+N 2740 230 2740 370 {}
+N 2770 200 2770 370 {}
+N 2670 200 2670 550 {}
+N 3015 155 3015 520 {}
+N 2960 230 2960 370 {}
+N 2990 200 2990 370 {}
+N 2890 200 2890 550 {}
+N 3235 155 3235 520 {}
+N 3180 230 3180 370 {}
+N 3210 200 3210 370 {}
+N 3110 200 3110 550 {}
+N 3455 155 3455 490 {}
+N 3400 230 3400 370 {}
+N 3430 200 3430 370 {}
+N 3330 200 3330 490 {}
+N 3675 155 3675 460 {}
+N 3620 230 3620 520 {}
+N 3650 200 3650 460 {}
+N 3550 200 3550 520 {}
+N 3895 155 3895 580 {}
+N 3840 230 3840 370 {}
+N 3870 200 3870 370 {}
+N 3770 200 3770 490 {}
+N 4115 155 4115 460 {}
+N 4060 230 4060 580 {}
+N 4090 200 4090 460 {}
+N 3990 200 3990 520 {}
+N 4335 155 4335 460 {}
+N 4280 230 4280 610 {}
+N 4310 200 4310 460 {}
+N 4210 200 4210 610 {}
+N 4555 155 4555 460 {}
+N 4500 230 4500 640 {}
+N 4530 200 4530 460 {}
+N 4430 200 4430 610 {}
+N 4775 155 4775 640 {}
+N 4720 230 4720 340 {}
+N 4750 200 4750 640 {}
+N 4650 200 4650 580 {}
+N 4995 155 4995 640 {}
+N 4940 230 4940 400 {}
+N 4970 200 4970 640 {}
+N 4870 200 4870 610 {}
+N 5200 155 5200 580 {}
+N 5140 230 5140 460 {}
+N 5420 155 5420 430 {}
+N 5360 230 5360 370 {}
+N 5640 155 5640 490 {}
+N 5580 230 5580 370 {}
+N 5860 155 5860 520 {}
+N 5800 230 5800 370 {}
+N 6080 155 6080 670 {}
+N 6020 230 6020 370 {}
+N 6300 155 6300 580 {}
+N 6240 230 6240 370 {}
+N 6520 155 6520 640 {}
+N 6460 230 6460 370 {}
+N 120 340 250 340 {}
+N 250 340 375 340 {}
+N 375 340 470 340 {}
+N 470 340 4720 340 {}
+N 120 370 320 370 {}
+N 320 370 350 370 {}
+N 350 370 540 370 {}
+N 540 370 570 370 {}
+N 570 370 740 370 {}
+N 740 370 980 370 {}
+N 980 370 1010 370 {}
+N 1010 370 1860 370 {}
+N 1860 370 1890 370 {}
+N 1890 370 2080 370 {}
+N 2080 370 2110 370 {}
+N 2110 370 2300 370 {}
+N 2300 370 2330 370 {}
+N 2330 370 2520 370 {}
+N 2520 370 2550 370 {}
+N 2550 370 2740 370 {}
+N 2740 370 2770 370 {}
+N 2770 370 2960 370 {}
+N 2960 370 2990 370 {}
+N 2990 370 3180 370 {}
+N 3180 370 3210 370 {}
+N 3210 370 3400 370 {}
+N 3400 370 3430 370 {}
+N 3430 370 3840 370 {}
+N 3840 370 3870 370 {}
+N 3870 370 5360 370 {}
+N 5360 370 5580 370 {}
+N 5580 370 5800 370 {}
+N 5800 370 6020 370 {}
+N 6020 370 6240 370 {}
+N 6240 370 6460 370 {}
+N 120 400 595 400 {}
+N 595 400 800 400 {}
+N 800 400 910 400 {}
+N 910 400 4940 400 {}
+N 1035 430 1130 430 {}
+N 1130 430 1200 430 {}
+N 1200 430 1350 430 {}
+N 1350 430 1570 430 {}
+N 1570 430 5420 430 {}
+N 120 460 1230 460 {}
+N 1230 460 1255 460 {}
+N 1255 460 1450 460 {}
+N 1450 460 1475 460 {}
+N 1475 460 1670 460 {}
+N 1670 460 1695 460 {}
+N 1695 460 3650 460 {}
+N 3650 460 3675 460 {}
+N 3675 460 4090 460 {}
+N 4090 460 4115 460 {}
+N 4115 460 4310 460 {}
+N 4310 460 4335 460 {}
+N 4335 460 4530 460 {}
+N 4530 460 4555 460 {}
+N 4555 460 5140 460 {}
+N 120 490 1420 490 {}
+N 1420 490 2135 490 {}
+N 2135 490 2355 490 {}
+N 2355 490 2575 490 {}
+N 2575 490 2795 490 {}
+N 2795 490 3330 490 {}
+N 3330 490 3455 490 {}
+N 3455 490 3770 490 {}
+N 3770 490 5640 490 {}
+N 120 520 1640 520 {}
+N 1640 520 3015 520 {}
+N 3015 520 3235 520 {}
+N 3235 520 3550 520 {}
+N 3550 520 3620 520 {}
+N 3620 520 3990 520 {}
+N 3990 520 5860 520 {}
+N 120 550 1790 550 {}
+N 1790 550 1915 550 {}
+N 1915 550 2010 550 {}
+N 2010 550 2230 550 {}
+N 2230 550 2450 550 {}
+N 2450 550 2670 550 {}
+N 2670 550 2890 550 {}
+N 2890 550 3110 550 {}
+N 120 580 3895 580 {}
+N 3895 580 4060 580 {}
+N 4060 580 4650 580 {}
+N 4650 580 5200 580 {}
+N 5200 580 6300 580 {}
+N 120 610 4210 610 {}
+N 4210 610 4280 610 {}
+N 4280 610 4430 610 {}
+N 4430 610 4870 610 {}
+N 4500 640 4750 640 {}
+N 4750 640 4775 640 {}
+N 4775 640 4970 640 {}
+N 4970 640 4995 640 {}
+N 4995 640 6520 640 {}
+N 120 670 6080 670 {}

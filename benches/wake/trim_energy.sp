@@ -23,7 +23,8 @@ ctank lcp lcn 600p
 * front end with an ammeter between filter and comparator
 xbias vdda 0 ibias lcn tail rect_bias servo_bias iref square_bias iout compare_bias bias_gen
 xpair vdda 0 lcp lcn i1 i2 tail gm_pair
-xrect vdda 0 i1 i2 iin iin2 rect_bias servo_bias rectifier
+xrect vdda 0 i1 i2 rect_bias servo_bias rect_gp rect_gn rect_fd rectifier
+xmirror vdda 0 i1 rect_gp i1 rect_gn rect_fd rect_fd iin iin2 rect_mirror
 xsquare vdda 0 iin iin2 iref iout square_bias squarer
 xfilter vdda 0 iout e_filter iemon lp_filter
 vsense e_filter e 0
