@@ -5,6 +5,7 @@
 .include ../build/xschem/bias_gen.spice
 .include ../build/xschem/gm_pair.spice
 .include ../build/xschem/rectifier.spice
+.include ../build/xschem/rect_mirror.spice
 .include ../build/xschem/squarer.spice
 .include ../build/xschem/lp_filter.spice
 .include ../build/xschem/comparator.spice
@@ -41,7 +42,8 @@ lcoil lcn coil 2.7m
 rcoil coil lcp 106
 ctank lcp lcn 600p
 xpair vdda 0 lcp lcn i1 i2 tail gm_pair
-xrect vdda 0 i1 i2 iin iin2 rect_bias servo_bias rectifier
+xrect vdda 0 i1 i2 rect_bias servo_bias rect_gp rect_gn rect_fd rectifier
+xmirror vdda 0 i1 rect_gp i1 rect_gn rect_fd rect_fd iin iin2 rect_mirror
 xsquare vdda 0 iin iin2 iref iout square_bias squarer
 xfilter vdda 0 iout e iemon lp_filter
 xcompare vdda 0 e trim2 trim1 trim0 det compare_bias comparator

@@ -103,3 +103,41 @@ Cases of the second review
      - moderate
      - Fixed: ``code[7]`` is sent first, and every bench uses code 0x35.
      - logic testbench (reversed code does not wake), wake benches
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-11
+     - An ideal 50 nA sink drags ``ibias`` below vssa and starts any bias cell, and a start-up figure judged against its own steady value passes a dead cell.
+     - serious
+     - The start-up bench sinks ``ibias`` through a kit nMOS mirror output whose diode carries 50 nA, loads every bias output with its real block through an ammeter, and judges each against its design ratio to the measured sink current. The cell starts through leakage at tt and fast_hot even without its start-up device, but not at slow_cold.
+     - ``startup`` at every corner; the planted fault ``bias_no_startup`` (caught at slow_cold); ``make records_startup`` (1 ms ramp at slow_cold, sink on 200 us after the rail)
+   * - DR-12
+     - Larger loop devices put about 150 fF on each drive gate line, which a 50 nA squarer cannot drive fast enough.
+     - serious
+     - Loop devices of two 7.5/1.5 um units each (22.5 um2), four 40 nA followers from 10 nA unit sinks (150 nA budget), about 7 pF on s12 and input compensation.
+     - ``stability`` (``pm_square_deg``, all three drive loops at 5, 12, 40 and 100 nA), ``idle_current``. The drive pole at 12 nA is about 0.1 MHz against the plan's 1 MHz, open as ``squarer_drive_bandwidth``
+   * - DR-13
+     - Large output mirrors put slow diode nodes after the rectifier, which keep the mean but lose the mean square.
+     - moderate
+     - The rectifier is judged by the mean of ``iin`` times ``iin2`` through its mirrors into the squarer, against the ideal. The mirror units were made small to keep the 4 mV signal, so no gate-line buffer is used.
+     - ``rectifier_ms_4mv`` and ``rectifier_ms_10mv`` at every corner and at 0 and 70 C, 1.08 and 1.32 V
+   * - DR-14
+     - The loops were measured only up to 40 nA, while strong fields drive 150 to 300 nA.
+     - moderate
+     - The squarer's drive loops are compensated up to 100 nA, the rectifier bounds what it delivers, and the rectifier loop is measured up to the largest current that reaches it.
+     - ``stability`` (``pm_rect_deg`` at +-1, +-5, +-40 and the bound, ``pm_square_deg`` up to 100 nA)
+   * - DR-15
+     - The energy over the threshold follows the master current to the power -0.65, so an error in the PMIC's 50 nA moves the threshold untrimmed.
+     - moderate
+     - The datasheet will state 50 nA +-10% over 0 to 70 C for ``ibias``. The wake frames are sent with 45 nA and 55 nA at every corner.
+     - ``make crossings`` (``doc/records/crossings.md``)

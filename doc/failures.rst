@@ -9,8 +9,8 @@ Benches
 Every deck ran at 1.2 V
    The deck benches declared ``.param vdd=1.2`` for running on their own. signoff writes the corner's ``.param vdd`` at the top of the run deck, and ngspice takes the last definition, so ``squarer_law``, ``rectifier_dr4``, ``psr_idle``, ``psr_energy`` and the loop benches ran at 1.2 V at slow_cold and fast_hot as well. The first cut's figures at those corners are therefore at the corner's process and temperature but not its supply. The decks now take ``vdd`` from signoff alone, and are run through ``signoff sim``.
 
-Input pair and first rectifier
-------------------------------
+Input pair and rectifier
+------------------------
 
 Threshold sinks sized by width
    The rectifier's threshold sinks were first sized by width (9.2 um and 6.8 um against a 2 um reference) and gave 88 nA instead of 46 nA and 34 nA. Narrow lv NMOS carry far more than their width predicts (inverse narrow-width effect), so every ratio is now made of repeated units.
@@ -49,7 +49,28 @@ Standing output at fast_hot
    - With the summing node at 0.33 to 0.39 V the pair kept 29 nA, but at fast_hot the cell had a second stable state with about 1 uA in the outputs.
    - A PMOS current limiter in series with the sense copy removed the latch, but left the sense copy in triode, and the 4 mV ratio at tt fell to 0.40.
 
-   The rectifier was redesigned after these attempts.
+   The rectifier was redesigned after these attempts. Its second form keeps the steering core and moves every device on the sinking gate line ``gn`` to thick-oxide nMOS, which leak picoamps at zero gate-source voltage at fast_hot, where a thin-oxide unit of any size leaks about 1 nA. The designs compared on the way are below.
+
+Thin-oxide mirror idling at fast_hot
+   A diode-connected lv nMOS mirror at zero input leaves its copies at zero gate-source voltage with about 11 nA per 4/5 um unit at fast_hot. A raised source does not help a diode, whose drain follows its gate, and a cascoded copy still leaks about its full zero-bias current.
+
+Precision rectifier with thin-oxide sinking half
+   The textbook precision rectifier with a thin-oxide mirror on its sunk half and a raised source rested at 0.14 nA at tt but 36.6 nA at fast_hot.
+
+Hybrid rectifier
+   Drivers into mirrors outside the loop, with a folded input and a thick-oxide sunk half, rested at 1.7 nA at fast_hot and delivered a mean square of 0.05 to 0.30 of the ideal at 4 mV at tt. An undecoupled bias on the folding common-gate device lost about 23% of I1 - I2 at the pair's drain node.
+
+Summing node lifted without a cascoded I2 mirror
+   With ``i1`` lifted to 0.44 V, MI2O's drain sat 0.25 V above MI2D's, the servo ran out of range and 2.8 nA remained at zero input at tt.
+
+Unequal servo copy ratios
+   With servo copies of about 1/75 on one half and 1/1600 on the other, the servo parked the rest point at one edge of the dead band, and the 4 mV signal never crossed it (mean square 0.001 to 0.015 of the ideal). Both copies are now one tenth.
+
+Budget-size mirror units on the steering gate lines
+   Output units of 10 um2 (pMOS) and 20 um2 (thick oxide) on ``gp`` and ``gn`` needed too much charge at each zero crossing, and the 4 mV mean square fell to 0.0004 of the ideal at slow_cold. The mirror units were cut to 3 um2 and 12 um2, which misses the mismatch budget.
+
+Drawn mirror shorted to the substrate
+   After rect_mirror changed to 1 um wide pMOS and thick-oxide nMOS units, the drawn cell came out with vdda shorted to vssa, ``da`` and ``ga``, and every bench on the extracted core stopped with an extraction error.
 
 Squarer
 -------
@@ -72,6 +93,24 @@ Headroom at slow_cold and 1.08 V
 Phase margin of the drive loops
    Without compensation the drive loops had 36 to 40 degrees at Iin of 5 and 40 nA. A cap_cmim of 4 um by 4 um on each input node brings them to 55 degrees or more at every corner.
 
+Cascode line collapse at fast_hot
+   After the loop devices grew to 22.5 um2, the cascode gate line made of three stacked diodes sat at 0.24 V at fast_hot and 0.89 V at slow_cold, so the loop devices left saturation at fast_hot. The line is now driven from ``iref`` by a follower (MFG), so the threshold terms cancel and the loop drains sit 0.05 to 0.2 V above their sources at every corner.
+
+Loop gates at ground at fast_hot
+   With the s12 source device MT as a diode, the gate line ``a`` sat at 0.01 V at fast_hot, and lifting it pushed ``iin`` to the rail at slow_cold. MT's gate is now on ``b``, which holds s12 near 0.12 V at every corner.
+
+Ringing through the b loop
+   With MT on ``b``, s12 was held only by the b loop, which rang near 500 kHz, and the a loop kept 2 to 8 degrees at 5 nA. About 7 pF of cap_cmim on s12 makes it an AC ground and gives the b loop 45 degrees or more at 100 nA.
+
+Cascode pole at low current
+   The cascode-node pole and the crossover both scale with the input current, and the a and s34 loops kept 4 to 10 degrees at 5 nA. Input capacitors and a feed-forward capacitor from ``iin`` to ``a`` restore the margin, at the cost of the bandwidth at 12 nA (about 0.1 MHz extracted, against the plan's 1 MHz, and a dynamic gain of 0.85 at 12 nA peak).
+
+Followers too narrow to draw
+   The kit's generator left too little Metal1 area and spacing on a 0.15 um finger (M1.d, M1.b). The followers are now 0.3/48 and 0.3/40.
+
+Layout shorts
+   In the first drawn core, capacitor plate stubs shared metal2 columns with gate stubs, which shorted ``ib_sq`` to ``vssa``, and substrate-tie stubs overlapped source strips. Plate stubs now run on metal4, and the ties join their rail between devices. Padded vias also made M2.b and M3.b notches, so bare cuts are used where a stub crosses its track.
+
 Comparator
 ----------
 
@@ -86,6 +125,15 @@ Second zero-current state
 
 Wide single fingers
    A 100 um single-finger PMOS needs 0.48 V at 300 nA where the same device in ten fingers needs 0.22 V, and the tail gave 180 nA instead of 300 nA. Every device now has fingers of 10 um or less.
+
+Copy ratios off by 10 to 13 percent
+   The 2 um wide pMOS copies carried 12.8% more current for their width than the 10 um master, and the nMOS copies were ratioed by width, so the 0.15 um filter copy carried 2 to 4 times its design value. Every ratio of the bias generator is now made of equal units, with series and parallel arrays for the fractional ones.
+
+nMOS mirrors in triode at fast_hot
+   The 1/4 um nMOS units ran at 2 to 10 nA with 25 to 66 mV of gate-source voltage at fast_hot, so the master and its copies were in triode and the servo copy came out 43% high. The units are now 0.5/40 um (about 150 mV at fast_hot), and the copies' cascode line is two stacked unit diodes.
+
+Start-up through leakage
+   Without its start-up device the generator still starts at tt and fast_hot, because the common-gate device MCG leaks about 1 nA at zero gate-source voltage with ``pg`` near vdda on its drain, and the loop regenerates from that leak. At ss and 0 C the leak is about 45 pA and the cell stays dead, so the start-up device is needed, and the planted fault that removes it is caught by ``startup`` at slow_cold.
 
 Integration
 -----------

@@ -3,7 +3,7 @@
 namespace eval records {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable parallel [expr {[info exists ::env(RECORDS_JOBS)] && [string is integer -strict $::env(RECORDS_JOBS)] ? $::env(RECORDS_JOBS) : 2}]
-    variable cells {bias_gen gm_pair rectifier squarer lp_filter comparator}
+    variable cells {bias_gen gm_pair rectifier rect_mirror squarer lp_filter comparator}
     variable options "method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14"
 }
 
