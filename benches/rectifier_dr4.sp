@@ -41,12 +41,13 @@ rsq vdda sq 10g
 csq vdda sq 0.1p
 .ends
 
-* 4 mV (12 nA peak), zero input, 10 mV (30 nA peak)
+* 4 mV (12 nA peak), zero input, 10 mV (30 nA peak), 100 mV (300 nA peak)
 xa vdda nout rect_cell amplitude=12n
 xz vdda nout rect_cell amplitude=0
 xb vdda nout rect_cell amplitude=30n
+xc vdda nout rect_cell amplitude=300n
 
-.save i(v.xa.vm1) i(v.xa.vm2) i(v.xb.vm1) i(v.xb.vm2) i(v.xz.vm1) i(v.xz.vm2)
+.save i(v.xa.vm1) i(v.xa.vm2) i(v.xb.vm1) i(v.xb.vm2) i(v.xz.vm1) i(v.xz.vm2) i(v.xc.vm1) i(v.xc.vm2)
 .tran 10n 400u 0 20n
 
 .control
@@ -69,6 +70,10 @@ meas tran idle2 avg i(v.xz.vm2) from=320u to=400u
 meas tran idle_early avg i(v.xz.vm1) from=240u to=320u
 meas tran mean_a avg i(v.xa.vm1) from=320u to=400u
 meas tran mean_b avg i(v.xb.vm1) from=320u to=400u
+let clamp_a = 1e-3
+let clamp_b = 1e-3
+meas tran clamp_a max i(v.xc.vm1) from=320u to=400u
+meas tran clamp_b max i(v.xc.vm2) from=320u to=400u
 
 * ratios against the ideal full-wave output
 let ms_ratio_4mv = ms_a/(12e-9^2/2)
@@ -78,6 +83,7 @@ let rect_ratio_10mv = mean_b/(2/pi*30e-9)
 let rect_idle_na = idle*1e9
 let rect_idle2_na = idle2*1e9
 let settle_idle_na = abs(idle - idle_early)*1e9
+let clamp_peak_na = max(clamp_a, clamp_b)*1e9
 echo "rect_idle_na = $&rect_idle_na"
 echo "rect_idle2_na = $&rect_idle2_na"
 echo "settle_idle_na = $&settle_idle_na"
@@ -85,5 +91,6 @@ echo "ms_ratio_4mv = $&ms_ratio_4mv"
 echo "ms_ratio_10mv = $&ms_ratio_10mv"
 echo "rect_ratio_4mv = $&rect_ratio_4mv"
 echo "rect_ratio_10mv = $&rect_ratio_10mv"
+echo "clamp_peak_na = $&clamp_peak_na"
 .endc
 .end

@@ -12,13 +12,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MI2O l=10u w=4u ng=1 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {I2 onto the i1 node} 460 70 0 0 0.16 0.16 {}
 T {matched to MI2D} 460 88 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 740 200 0 0 {name=CA model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-T {0.4 pF, dominant pole} 680 70 0 0 0.16 0.16 {}
-T {sized for 45 deg against ms} 680 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 740 200 0 0 {name=CA model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+T {0.1 pF, dominant pole} 680 70 0 0 0.16 0.16 {}
+T {zero with RZ near 0.6 MHz} 680 88 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MA l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {sense, about 35 nA at rest} 900 70 0 0 0.16 0.16 {}
-T {i1 near 0.2 V (tt)} 900 88 0 0 0.16 0.16 {}
+T {i1 near 0.19 V (tt), source on MLIM} 900 88 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 200 0 0 {name=MPA l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {sense diode} 1120 70 0 0 0.16 0.16 {}
@@ -82,7 +82,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 T {servo pair, reference side} 4860 70 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 5140 200 0 0 {name=CS model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 T {5 pF servo integrator} 5080 70 0 0 0.16 0.16 {}
-T {crossover near 1 kHz} 5080 88 0 0 0.16 0.16 {}
+T {to ib_servo, starts balanced} 5080 88 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cpara.sym} 5360 200 0 0 {name=CWPA model=cparasitic C=2f spiceprefix=X}
 T {wire load estimate} 5300 70 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cpara.sym} 5580 200 0 0 {name=CWGN model=cparasitic C=2f spiceprefix=X}
@@ -95,6 +95,16 @@ C {sg13g2_pr/cap_cpara.sym} 6240 200 0 0 {name=CWC model=cparasitic C=2f spicepr
 T {wire load estimate} 6180 70 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cpara.sym} 6460 200 0 0 {name=CWCS model=cparasitic C=2f spiceprefix=X}
 T {wire load estimate} 6400 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6680 200 0 0 {name=MLIM l=10u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.92p as=1.92p pd=20.48u ps=20.48u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {limiter, 8 units of MBN} 6620 70 0 0 0.16 0.16 {}
+T {triode at rest, 35 nA} 6620 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 6900 200 0 0 {name=RZ w=0.5u l=835u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+T {2.7 Mohm, zero for 45 deg} 6840 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 7120 200 0 0 {name=CWZA model=cparasitic C=2f spiceprefix=X}
+T {wire load estimate} 7060 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cpara.sym} 7340 200 0 0 {name=CWSA model=cparasitic C=2f spiceprefix=X}
+T {wire load estimate} 7280 70 0 0 0.16 0.16 {}
 C {iopin.sym} 120 460 0 0 {name=p1 lab=vdda}
 C {iopin.sym} 120 370 0 0 {name=p2 lab=vssa}
 C {ipin.sym} 120 400 0 0 {name=p3 lab=i1}
@@ -109,6 +119,31 @@ T {Class-B current rectifier: MA senses i1 and its copies MP1, MP2 steer past th
 T {gn drives the thick-oxide sunk half and gp the sourced half in rect_mirror, whose inputs sit on i1} 100 -94 0 0 0.22 0.22 {}
 T {At rest gn is held near 40 mV by MTHN1 to MTHN4 and gp near vdda, so both halves are off} 100 -68 0 0 0.22 0.22 {}
 T {The servo integrates one tenth of each half on CS and nulls the DC of I1 - I2 through MS1, MS2} 100 -42 0 0 0.22 0.22 {}
+N 6700 170 6700 155 {}
+N 6700 155 6755 155 {}
+N 6755 155 6755 730 {}
+N 6700 200 6730 200 {}
+N 6730 200 6730 370 {}
+N 6660 200 6630 200 {}
+N 6630 200 6630 550 {}
+N 3110 550 6630 550 {}
+N 6700 230 6700 370 {}
+N 6900 170 6900 155 {}
+N 6900 155 6960 155 {}
+N 6960 155 6960 700 {}
+N 6900 230 6900 370 {}
+N 7120 170 7120 155 {}
+N 7120 155 7180 155 {}
+N 7180 155 7180 700 {}
+N 7120 230 7120 370 {}
+N 7340 170 7340 155 {}
+N 7340 155 7400 155 {}
+N 7400 155 7400 730 {}
+N 7340 230 7340 370 {}
+N 740 700 6960 700 {}
+N 6960 700 7180 700 {}
+N 980 730 6755 730 {}
+N 6755 730 7400 730 {}
 N 320 170 320 155 {}
 N 320 155 375 155 {}
 N 320 200 350 200 {}
@@ -218,9 +253,9 @@ N 540 230 540 370 {}
 N 570 200 570 370 {}
 N 470 200 470 340 {}
 N 800 155 800 400 {}
-N 740 230 740 370 {}
+N 740 230 740 700 {}
 N 1035 155 1035 430 {}
-N 980 230 980 370 {}
+N 980 230 980 730 {}
 N 1010 200 1010 370 {}
 N 910 200 910 400 {}
 N 1255 155 1255 460 {}
@@ -296,7 +331,7 @@ N 4940 230 4940 400 {}
 N 4970 200 4970 640 {}
 N 4870 200 4870 610 {}
 N 5200 155 5200 580 {}
-N 5140 230 5140 460 {}
+N 5140 230 5140 610 {}
 N 5420 155 5420 430 {}
 N 5360 230 5360 370 {}
 N 5640 155 5640 490 {}
@@ -317,9 +352,7 @@ N 120 370 320 370 {}
 N 320 370 350 370 {}
 N 350 370 540 370 {}
 N 540 370 570 370 {}
-N 570 370 740 370 {}
-N 740 370 980 370 {}
-N 980 370 1010 370 {}
+N 570 370 1010 370 {}
 N 1010 370 1860 370 {}
 N 1860 370 1890 370 {}
 N 1890 370 2080 370 {}
@@ -344,6 +377,11 @@ N 5580 370 5800 370 {}
 N 5800 370 6020 370 {}
 N 6020 370 6240 370 {}
 N 6240 370 6460 370 {}
+N 6460 370 6700 370 {}
+N 6700 370 6730 370 {}
+N 6730 370 6900 370 {}
+N 6900 370 7120 370 {}
+N 7120 370 7340 370 {}
 N 120 400 595 400 {}
 N 595 400 800 400 {}
 N 800 400 910 400 {}
@@ -367,7 +405,6 @@ N 4115 460 4310 460 {}
 N 4310 460 4335 460 {}
 N 4335 460 4530 460 {}
 N 4530 460 4555 460 {}
-N 4555 460 5140 460 {}
 N 120 490 1420 490 {}
 N 1420 490 2135 490 {}
 N 2135 490 2355 490 {}
@@ -401,6 +438,7 @@ N 120 610 4210 610 {}
 N 4210 610 4280 610 {}
 N 4280 610 4430 610 {}
 N 4430 610 4870 610 {}
+N 4870 610 5140 610 {}
 N 4500 640 4750 640 {}
 N 4750 640 4775 640 {}
 N 4775 640 4970 640 {}

@@ -15,23 +15,25 @@ The drains deliver I1 and I2 into the rectifier, whose input nodes sit between 0
 
 ## rectifier
 
-I2 enters a diode (MI2D) and is mirrored onto the `i1` node (MI2O), so only I1 - I2 is formed, at one node. That node holds 0.4 pF (CA), the dominant pole of the loop. It drives the gate of MA, whose drain current is copied by MPA, MP1 and MP2 into two steering nodes:
+I2 enters a diode (MI2D) and is mirrored onto the `i1` node (MI2O), so only I1 - I2 is formed, at one node. That node holds 0.1 pF (CA) in series with 2.7 Mohm of rhigh (RZ). CA sets the dominant pole of the loop, and RZ puts a zero near 0.6 MHz that restores the phase lost at the slow diode nodes `gn` and `gp`. The node drives the gate of MA, whose drain current is copied by MPA, MP1 and MP2 into two steering nodes:
 
 - `gn`: MP1 against a sink of 4 units (40 nA from `ib_rect`). The excess flows into the thick-oxide diode MDN, and `gn` drives the sunk half of `rect_mirror` (two units on `i1`, gain 2).
 - `gp`: MP2 against a sink of 2 units (about 30 nA, since these units have 1 V across them). The deficit is drawn from the diode MDP, and `gp` drives the sourced half of `rect_mirror` (two units on `i1`, gain 2).
 
 MA's current lies between the two sinks when no current flows, so both halves are off at rest. The sourced half is bounded by twice the lower sink, about 60 nA at tt, which also bounds what the sourced half delivers into each squarer input.
 
+MA's source returns through MLIM, eight units of the 10 nA reference in one device. At rest MLIM is in triode and carries MA's 35 nA with a few millivolts across it. It degenerates MA, which lowers the loop gain at small currents and adds phase margin, and it limits MA, and with it the sunk half, from about 80 nA. The limit is soft, because MLIM's drain rises with `i1` and its current grows with drain voltage. With 300 nA peak of I1 - I2 the sunk half still peaks at 130 to 190 nA. Fewer units bound it harder but take MA's rest current too close to the upper sink (five units left 1% of the ideal mean square at 4 mV).
+
 Every nMOS on `gn` is a thick-oxide `sg13_hv_nmos`. A thin-oxide nMOS with its gate at 40 mV leaks about 1 nA per unit at fast_hot whatever its size, and a diode-connected thin-oxide mirror that idles at zero current leaves its copies at Vgs = 0 with their full leakage. The thick-oxide units leak picoamperes at Vgs = 0 and 70 C, and their higher threshold is paid for by a larger swing of `gn` at each zero crossing. The pMOS units are 1 um by 3 um, whose leakage at Vsg = 0 and 70 C is about 20 pA each.
 
-The offset servo integrates the signed current on CS (5 pF to vdda). MNV and MPV feed it one tenth of each half. The pair MS1 and MS2 (20 nA tail from `ib_servo`) compares `c` with the gate of MBP, and adds its correction to the I2 diode and to the `i1` node with opposite signs. The servo crossover is about 0.5 to 1.2 kHz.
+The offset servo integrates the signed current on CS (5 pF). MNV and MPV feed it one tenth of each half. The pair MS1 and MS2 (20 nA tail from `ib_servo`) compares `c` with the gate of MBP, and adds its correction to the I2 diode and to the `i1` node with opposite signs. The servo crossover is about 0.5 to 1.2 kHz. CS returns to `ib_servo`, the gate of MS2, rather than to vdda. The integrator then starts with `c` equal to the gate of MS2, where the servo sits at rest within a few millivolts, so a start from a discharged state settles within about 50 us. With CS on vdda, `c` started at the rail and slewed at about 0.5 mV/us on the 2 nA that the servo copy takes from a 20 nA offset, and the receiver's energy stayed near 50 nA for 0.5 to 0.8 ms after a start from zero.
 
 | pin | direction | value | level |
 |---|---|---|---|
 | vdda, vssa | supply | | 1.08 to 1.32 V, ground |
 | i1, i2 | input | 150 nA each plus signal | 0.13 to 0.26 V |
 | ib_rect | bias | 10 nA sourced into the pin | about 0.13 V (NMOS diode) |
-| ib_servo | bias | 20 nA sunk from the pin | vdda - 0.3 V (PMOS diode) |
+| ib_servo | bias | 20 nA sunk from the pin, CS returns here | vdda - 0.3 V (PMOS diode) |
 | gp | output | gate line of the sourced half | vdda at rest, down to vdda - 0.4 V |
 | gn | output | gate line of the sunk half | 40 mV at rest, up to 0.55 V |
 | fd | inout | fold input of rect_mirror | vdda - 0.3 V |
@@ -57,34 +59,37 @@ The output mirrors form a leaf cell of their own, so that they can be drawn in c
 
 ## Testbenches
 
-`benches/rectifier_dr4.sp` drives the rectifier and its mirrors with 125 kHz differential currents (150 nA each, 12 nA and 30 nA peak of I1 - I2) and a zero-input copy. The outputs are loaded by the squarer through ammeters. It prints the mean of the product of the two output currents, which is what the squarer multiplies, over ten periods after 320 us, divided by the ideal peak squared over 2 (`ms_ratio_4mv`, `ms_ratio_10mv`), the averages against 2/pi of the peak (`rect_ratio_4mv`, `rect_ratio_10mv`), the zero-input output (`rect_idle_na`) and the change of that output between the last two 80 us windows (`settle_idle_na`). A slow diode node conserves the mean but not the mean square, so only the mean square judges what the squarer sees.
+`benches/rectifier_dr4.sp` drives the rectifier and its mirrors with 125 kHz differential currents (150 nA each, 12 nA and 30 nA peak of I1 - I2) and a zero-input copy. The outputs are loaded by the squarer through ammeters. It prints the mean of the product of the two output currents, which is what the squarer multiplies, over ten periods after 320 us, divided by the ideal peak squared over 2 (`ms_ratio_4mv`, `ms_ratio_10mv`), the averages against 2/pi of the peak (`rect_ratio_4mv`, `rect_ratio_10mv`), the zero-input output (`rect_idle_na`), the change of that output between the last two 80 us windows (`settle_idle_na`) and the highest output with 300 nA peak of I1 - I2, the 100 mV level (`clamp_peak_na`). A slow diode node conserves the mean but not the mean square, so only the mean square judges what the squarer sees.
 
 `benches/frontend_tank.sp` drives the pair from the tank with 10 mV peak and prints the pair's own peak of I1 - I2 (`pair_peak_na`) from ammeters between the two cells.
 
-`benches/rectifier_loop.sp` gives each loop gain from Blackman's formula, T = Z0/Z - 1. Z is the impedance at the loop's port, and Z0 is the same port with the loop cut in AC by 1 F on `gn` and `gp` (rectifier) or on `i1` and `i2` (servo). The servo node `c` is held at its zero-input level through a 1 GH inductor. It runs I1 - I2 at +-1, +-5, +-40, +-55 and +-300 nA and prints a margin of 0 where the loop gain has no crossing. Note that this bench connects to the internal net `c`, so it must stay labelled.
+`benches/rectifier_loop.sp` gives each loop gain from Blackman's formula, T = Z0/Z - 1. Z is the impedance at the loop's port, and Z0 is the same port with the loop cut in AC by 1 F on `gn` and `gp` (rectifier) or on `i1` and `i2` (servo). The servo node `c` is held at its zero-input level through a 1 GH inductor. It runs I1 - I2 at +-1, +-5, +-40, +-55, +300 and -50 nA and prints a margin of 0 where the loop gain has no crossing. The sourced half stops near 60 nA, so -50 nA is the largest sourced value that keeps loop gain. Note that this bench connects to the internal net `c`, so it must stay labelled.
 
 Every bench current source at the nA level has 10 Gohm and 0.1 pF in parallel, which stands for a cascoded mirror output.
 
 ## Results
 
-Plain ngspice runs of the committed decks on the schematic netlists (junction areas and estimated wire loads, `rect_mirror` from its schematic). The crossings are ss at 0 C and 1.32 V with bcs passives (ss_hi), and ff at 70 C and 1.08 V with wcs passives (ff_lo).
+Plain ngspice runs of the decks on the schematic netlists (junction areas and estimated wire loads, `rect_mirror` from its schematic). The crossings are ss at 0 C and 1.32 V with bcs passives (ss_hi), and ff at 70 C and 1.08 V with wcs passives (ff_lo).
 
 | figure | tt | slow_cold | fast_hot | ss_hi | ff_lo |
 |---|---|---|---|---|---|
-| rect_idle_na | 0.068 | 0.031 | 0.56 | 0.044 | 0.46 |
-| ms_ratio_4mv | 1.21 | 0.71 | 0.92 | 1.45 | 0.63 |
-| ms_ratio_10mv | 1.18 | 1.07 | 0.89 | 1.29 | 0.80 |
-| rect_ratio_4mv | 0.90 | 0.67 | 0.88 | 0.92 | 0.73 |
-| rect_ratio_10mv | 0.91 | 0.83 | 0.85 | 0.93 | 0.79 |
-| pair_peak_na | 30.4 | 31.0 | 28.5 | | |
-| iin_peak_na | 58.7 | 64.7 | 43.0 | | |
-| iin_avg_na | 17.6 | 16.7 | 15.1 | | |
+| rect_idle_na | 0.069 | 0.031 | 0.57 | 0.044 | 0.46 |
+| ms_ratio_4mv | 0.91 | 0.61 | 0.88 | 1.03 | 0.66 |
+| ms_ratio_10mv | 0.96 | 0.83 | 0.84 | 1.05 | 0.72 |
+| rect_ratio_4mv | 0.76 | 0.59 | 0.85 | 0.76 | 0.74 |
+| rect_ratio_10mv | 0.82 | 0.72 | 0.84 | 0.81 | 0.77 |
+| clamp_peak_na | 163 | 127 | 188 | 167 | 172 |
+| pm_rect_deg | 43.9 | 46.6 | 43.1 | 41.6 | 47.4 |
+| pm_servo_deg | 89.3 | 89.2 | 89.3 | 89.1 | 89.1 |
 
-The rectifier loop at tt has 37.8 degrees at -1 nA, 34.2 degrees at +5 nA, 39.1 degrees at -5 nA, 55 to 77 degrees at +-40 nA and 71 degrees at +300 nA. At -300 nA the sourced half is at its bound of about 60 nA, so the loop has no crossing and the bench prints 0. The servo has 88 degrees or more.
+The worst rectifier margins are at +-5 nA (41.6 to 56.8 degrees) and at -1 nA at tt, slow_cold and ss_hi (43.6 to 49.2 degrees). From 40 nA up to 300 nA every margin is 70 degrees or more.
+
+With the whole receiver (`scripts/wake_bench.tcl` on the schematic netlists), the 10 mV frame wakes at tt and slow_cold but not at fast_hot, and the 3 mV frame wakes at none of the three corners. The trim search picks code 0 at every corner, because the energy at 4 mV fell to 4.2 to 6.4 nA. At fast_hot the squarer alone gives about 3.4 nA at its output with both inputs open, so the energy at zero input (4.7 nA into the comparator) sits at the falling threshold and `det` stays high through the off bits. The rectifier's own idle output there is 0.57 nA into each input.
 
 ## Open problems
 
-- The loop misses 45 degrees by up to 11 degrees at small currents. The thick-oxide units and the 3 um pMOS units load `gn` and `gp` more than the first cut's units did.
-- The mean square at 4 mV is low at slow_cold and ff_lo and high at ss_hi. The thick-oxide threshold widens the swing of `gn` at each zero crossing, so the output lags and then overshoots, and the share of each half cycle spent in the dead band changes with the corner.
-- The output units are 3 um2 (pMOS) and 12 um2 (thick oxide), far below the 20 um2 and 60 um2 of the mismatch budget, because they sit on the loop's gate lines. Units of 10 um2 (pMOS) and 20 um2 (thick oxide) on `gp` and `gn` stopped the 4 mV signal entirely. Reaching the budget needs the mirrors outside the loop with gate-line buffers.
-- The sunk half has no bound, so only the sourced half is clamped below 80 nA.
+- The rectifier loop misses 45 degrees by up to 3.4 degrees at +-5 nA and -1 nA. A larger RZ adds margin but lowers the mean square at 4 mV further.
+- The mean square at 4 mV is low at slow_cold (0.61) and ff_lo (0.66), and at 10 mV at ff_lo (0.72). The thick-oxide threshold makes `gn` swing about 0.3 V at each zero crossing, and the loop is too slow to cross that dead band within a small part of the half cycle.
+- The sunk half is only softly bounded (127 to 188 nA at 300 nA peak), above the 80 nA that the squarer's drive loops are shown stable for.
+- The output units are 3 um2 (pMOS) and 12 um2 (thick oxide), far below the 20 um2 and 60 um2 of the mismatch budget. Over 20 seeds of `mos_tt_mismatch` the mean square at 10 mV has a sigma/mean of 0.093 (mean 0.93), against a share of about 0.03. The kit gives the thick-oxide units no mismatch in these runs, so the figure is low by their part.
+- The sunk half keeps thick-oxide devices. Thin-oxide units leak about 1 nA each at zero gate-source voltage at fast_hot, and no thin-oxide sunk half with a negative off-state gate-source voltage was tried in this version.
