@@ -70,7 +70,22 @@ Budget-size mirror units on the steering gate lines
    Output units of 10 um2 (pMOS) and 20 um2 (thick oxide) on ``gp`` and ``gn`` needed too much charge at each zero crossing, and the 4 mV mean square fell to 0.0004 of the ideal at slow_cold. The mirror units were cut to 3 um2 and 12 um2, which misses the mismatch budget.
 
 Drawn mirror shorted to the substrate
-   After rect_mirror changed to 1 um wide pMOS and thick-oxide nMOS units, the drawn cell came out with vdda shorted to vssa, ``da`` and ``ga``, and every bench on the extracted core stopped with an extraction error.
+   After rect_mirror changed to 1 um wide pMOS and thick-oxide nMOS units, the drawn cell came out with vdda shorted to vssa, ``da`` and ``ga``, and every bench on the extracted core stopped with an extraction error. The layout script drew each cell over the view of the previous run, because Magic reads a ``.mag`` still on disk and deleting the top cell's selection leaves its instances. The script now deletes the old views before it draws, and it exits 1 on any error, since Magic exits 0 after a script error.
+
+Ring join past the end of a metal3 track
+   The substrate ring joined the vssa track one column past the track's end, so the via had too little Metal3 enclosure (M3.c1). The join now sits left of every link and counts towards the track's length.
+
+Servo started at the rail
+   With the servo capacitor returned to vdda, a start from zero left the servo node at the rail, and it slewed at about 0.5 mV/us. The energy stayed at 46 to 50 nA for 0.3 to 0.5 ms after power-up and took about 0.8 ms at tt to reach its rest level, so ``det`` was high for 1.1 ms at tt and the whole 2.5 ms record at fast_hot. The capacitor now returns to the gate of MS2, so the servo starts balanced and settles in about 50 us.
+
+Zero alone on the summing node
+   A 1.5 Mohm zero on the 0.4 pF summing node raised the loop's margin by 10 to 15 degrees but cut the 4 mV mean square at tt from 1.21 to 0.52 of the ideal, because the overshoot of the low-margin loop had been hiding the dead-band loss. A 0.1 pF summing capacitor with 2.7 Mohm and a limiter under MA is kept.
+
+Limiter on the shared pMOS source
+   A current limiter on the common source of MPA, MP1 and MP2 also starved MP2, and the loop bench found a second state with ``i1`` at the rail and both halves on. The limiter was moved to MA's source. Five limiter units bounded the sinking half at 54 nA but cut the 4 mV mean square to 0.013 of the ideal, so eight are used, which bound it only at 127 to 188 nA.
+
+Idle energy at fast_hot from the squarer
+   With both inputs open, the squarer gives about 3.4 nA at fast_hot, so the zero-input energy into the comparator (4.7 nA) sits at the falling threshold of code 0, ``det`` stays high through the off bits and the 10 mV frame does not wake there. This is open.
 
 Squarer
 -------

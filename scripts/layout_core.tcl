@@ -9,6 +9,13 @@ set out [file join $root build layout]
 file mkdir $out
 cd $out
 
+# Start from empty views
+# Magic reads a cell that is still on disk and keeps its old instances under the new ones,
+# so the views of an earlier run are removed first.
+foreach view [glob -nocomplain -directory $out *.mag *.gds *.ext] {
+    file delete $view
+}
+
 set pitch 0.8
 set stub 0.3
 
@@ -26,9 +33,14 @@ proc read_cell {path} {
             set nets {}
             set w 0
             set l 0
+            set copies 1
             foreach word $words {
                 if {[regexp {^w=([0-9.]+)u$} $word -> w]} continue
                 if {[regexp {^l=([0-9.]+)u$} $word -> l]} continue
+                if {[regexp {^(?:ng|m)=(\S+)$} $word -> count]} {
+                    set copies [expr {$copies * $count}]
+                    continue
+                }
                 if {[string match *=* $word]} continue
                 if {[string match sg13_* $word] || $word in {cap_cmim cparasitic}} {
                     set model $word
@@ -37,6 +49,11 @@ proc read_cell {path} {
                 }
             }
             if {$model eq "cparasitic"} continue
+
+            # Stop on what the row cannot draw rather than leave it to LVS
+            if {$copies != 1 || $w == 0 || $l == 0} {
+                error "$path: X$name must be one unit with w and l in um (ng=1 m=1)"
+            }
             lappend devices [list $name $model $nets $w $l]
         }
     }
@@ -127,10 +144,8 @@ proc draw_cell {cell} {
     lassign [read_cell [file join $root build xschem $cell.spice]] ports devices
     puts "layout: $cell, [llength $devices] devices"
     load $cell
-    select top cell
-    delete
 
-    # Matched units: devices of one model and size, drawn together, with dummies at both ends
+    # Matched units: devices of one model and size, drawn together, with dummies at both ends of three or more
     set transistors [lsearch -all -inline -not -index 1 $devices cap_cmim]
     set caps [lsearch -all -inline -index 1 $devices cap_cmim]
     set groups [dict create]
@@ -143,7 +158,7 @@ proc draw_cell {cell} {
     dict for {key members} $groups {
         lassign $key model w l
         set rail [expr {[string match *pmos $model] ? "vdda" : "vssa"}]
-        if {[llength $members] >= 4} {
+        if {[llength $members] >= 3} {
             set dummy [list DUMMY[incr dummies] $model [list $rail $rail $rail $rail] $w $l]
             lappend row $dummy
             foreach device [centroid $members] { lappend row $device }
@@ -204,6 +219,8 @@ proc draw_cell {cell} {
     set device_y [expr {$tie_y + 2.0}]
 
     # Place the transistors left to right, a wider gap between kinds
+    # The 3 um gap keeps the pMOS well and thin-oxide diffusion clear of the thick-oxide marker,
+    # which the GDS writer grows 0.27 um around hv diffusion and bridges over gaps under 0.86 um.
     set x $x0
     set placed {}
     set tallest 0
@@ -231,6 +248,7 @@ proc draw_cell {cell} {
     # Place the capacitors above the gate channel, each plate brought down to metal4, clear of the gate stubs
     set x $x0
     set cap_pins {}
+    set cap_top $cap_y
     foreach device $caps {
         lassign $device name model nets w l
         lassign [generate $cell $device $x $cap_y] generated box labels
@@ -251,6 +269,7 @@ proc draw_cell {cell} {
         area via5 [expr {$tx - 0.5}] [expr {$ty - 0.5}] [expr {$tx + 0.5}] [expr {$ty + 0.5}]
         via via4 metal4 metal5 $tx $ty
         lappend cap_pins [list $top $tx $ty]
+        set cap_top [expr {max($cap_top, $cap_y + $by2 - $by1, $ty + 1.0)}]
         set x [expr {$tx + 4.0}]
     }
     set cap_end $x
@@ -323,6 +342,14 @@ proc draw_cell {cell} {
         dict lappend reach bottom:$rail $wx
     }
 
+    # Substrate ring joins the vssa track left of the links
+    set vy [dict get $bottom_y vssa]
+    set vx 2.2
+    via via1 metal1 metal2 $vx -0.5 0.1 0.2
+    area metal2 [expr {$vx - $stub/2}] -0.7 [expr {$vx + $stub/2}] [expr {$vy + 0.32}]
+    cut via2 $vx $vy
+    dict lappend reach bottom:vssa $vx
+
     # Links between the channels on metal4, left of the row
     set lx 3.0
     foreach net $links {
@@ -351,8 +378,8 @@ proc draw_cell {cell} {
         }
     }
 
-    # Substrate tie ring, joined to the vssa track at its left end
-    set top [expr {$cap_y + ([llength $caps] > 0 ? 33.0 : 0.0) + 1.0}]
+    # Substrate tie ring
+    set top [expr {$cap_top + ([llength $caps] > 0 ? 3.0 : 0.0) + 1.0}]
     set x1 -1.0
     set x2 [expr {$right + 1.0}]
     set y1 -1.0
@@ -363,11 +390,6 @@ proc draw_cell {cell} {
         area ptapc [expr {$a+0.3}] [expr {$b+0.3}] [expr {$c-0.3}] [expr {$d-0.3}]
         area metal1 [expr {$a+0.1}] [expr {$b+0.1}] [expr {$c-0.1}] [expr {$d-0.1}]
     }
-    set vy [dict get $bottom_y vssa]
-    set vx [expr {$x0 - 0.8}]
-    via via1 metal1 metal2 $vx -0.5 0.1 0.2
-    area metal2 [expr {$vx - $stub/2}] -0.7 [expr {$vx + $stub/2}] [expr {$vy + 0.32}]
-    cut via2 $vx $vy
 
     # Ports in the order of the subcircuit
     set index 0
@@ -392,7 +414,14 @@ proc draw_cell {cell} {
     puts "layout: $cell written, [expr {$right + 2}] um by [expr {$top + 2}] um"
 }
 
-foreach cell {squarer rect_mirror} {
-    draw_cell $cell
+# Draw both cells, and fail the build on any error
+# Magic ends with status 0 after an error in its script, so the error is caught and the exit forced.
+if {[catch {
+    foreach cell {squarer rect_mirror} {
+        draw_cell $cell
+    }
+} message]} {
+    puts stderr "layout: failed: $message"
+    exit 1
 }
 quit -noprompt
