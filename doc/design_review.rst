@@ -134,10 +134,50 @@ Findings of the review of the revised plan
    * - DR-14
      - The loops were measured only up to 40 nA, while strong fields drive 150 to 300 nA.
      - moderate
-     - The squarer's drive loops are compensated up to 100 nA, the rectifier bounds what it delivers, and the rectifier loop is measured up to the largest current that reaches it.
-     - ``stability`` (``pm_rect_deg`` at +-1, +-5, +-40 and the bound, ``pm_square_deg`` up to 100 nA)
+     - The squarer's drive loops are compensated up to 100 nA, and the rectifier loop is measured up to the largest current that reaches it. The rectifier's sourcing half stops near 60 nA, but its sinking half is bounded only at 127 to 188 nA, above the 100 nA where the squarer's loops are shown, so the clamp is open.
+     - ``stability`` (``pm_rect_deg`` at +-1, +-5, +-40, +-55, +300 and -50 nA, ``pm_square_deg`` up to 100 nA); open as ``rectifier_clamp`` and ``strong_field_frames``
    * - DR-15
      - The energy over the threshold follows the master current to the power -0.65, so an error in the PMIC's 50 nA moves the threshold untrimmed.
      - moderate
      - The datasheet will state 50 nA +-10% over 0 to 70 C for ``ibias``. The wake frames are sent with 45 nA and 55 nA at every corner.
      - ``make crossings`` (``doc/records/crossings.md``)
+
+Repairs after the first transistor-level cut
+--------------------------------------------
+
+Each case below was found by reading the first cut's netlists, benches and runs. The last column names what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - At fast_hot the rectifier rested at about 10 nA of output at zero input, so ``det`` was high from the operating point on and the 10 mV frame never woke. ``no_wake_3mv`` passed there only because nothing could wake.
+     - The textbook precision rectifier, a hybrid and the steering rectifier were compared at tt and fast_hot (``doc/failures.rst``). The steering rectifier with a thick-oxide sinking half was kept, because it alone rested below 1 nA at fast_hot (0.57 nA, against 36.6 nA and 1.7 nA).
+     - ``rectifier_idle`` (``rectifier_dr4`` at every corner, 0 and 70 C, 1.08 and 1.32 V). The 10 mV frame still does not wake at fast_hot, because the squarer's own idle output holds the energy at the falling threshold; ``wake_10mv`` is open there
+   * - The rectifier was judged by its average, which a slow mirror node keeps.
+     - The rectifier is judged by the mean of ``iin`` times ``iin2`` through its output mirrors into the squarer, against the ideal, at 4 and 10 mV.
+     - ``rectifier_ms_4mv`` and ``rectifier_ms_10mv``
+   * - The squarer's gain spread was 0.175 from 5 by 0.5 um loop devices.
+     - Loop devices of 22.5 um2. The squarer alone now gives 0.057 over 25 seeds. The rectifier's mirror units are 3 um2 and 12 um2, below the budget, and give 0.093 over 20 seeds.
+     - ``gain_spread`` (30 samples)
+   * - The rectifier loop had 41 to 42 degrees, and the loop that forces Iref through ``b`` was not measured.
+     - The b loop is in ``benches/squarer_loop.sp`` at 5, 12, 40 and 100 nA. The rectifier loop has a zero and a limiter and is measured at +-1, +-5, +-40, +-55, +300 and -50 nA, the largest sourced value with loop gain.
+     - ``stability``
+   * - ``gain_spread``, ``psr_idle`` and ``psr_energy`` converge only through ngspice's transient fallback, so a node may be unsettled in the window.
+     - Each bench prints the energy's drift over the 100 us before its window.
+     - ``gain_spread_settled``, ``psr_energy_settled``, ``psr_idle_settled``
+   * - No bench showed that the self-biased bias generator starts.
+     - ``benches/startup.sp`` with a kit nMOS mirror sink and a ratio judgement of every output.
+     - ``startup``, the fault ``bias_no_startup``, ``doc/records/startup.md``, ``doc/records/powerup.md``
+   * - The wake benches replaced ``.param amplitude=10m`` and ``.param trim=3`` by exact text, so a changed default would have gone unnoticed.
+     - ``bench::fill`` and ``bench::set_params`` fail when a placeholder or a ``.param`` line is missing, doubled or left over, and the wake bench takes ``NAME=VALUE`` for any ``.param`` of the frame.
+     - the ``deck:`` and ``wake bench:`` cases of ``tests/run.tcl``
+   * - The trim pins were decoded three times, the co-simulation demo was no bench, and the front-end notes held a history of failures.
+     - ``benches/trim_pins.spice`` decodes the pins once, the demo is removed (every wake bench runs the correlator through ``d_cosim``), and the history moved to ``doc/failures.rst``.
+     - the wake benches and ``psr_idle``
+   * - Every deck bench ran at 1.2 V at every corner, because its own ``.param vdd`` came after the corner's.
+     - The decks take ``vdd`` from signoff alone.
+     - every deck row at slow_cold and fast_hot

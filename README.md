@@ -1,6 +1,6 @@
 # rubberwake
 
-rubberwake is an always-on 125 kHz inductive wake-up receiver for a PMIC in IHP SG13G2. It watches an on-off-keyed field through an external tank (2.7 mH coil with Q of 20, tuned by 600 pF), and raises `wake` for the PMIC's sequencer when it sees its 8-bit code at 10 mV peak. It runs from the 1.2 V always-on rail (1.08 to 1.32 V, 0 to 70 C) on about 0.7 uA.
+rubberwake is an always-on 125 kHz inductive wake-up receiver for a PMIC in IHP SG13G2. It watches an on-off-keyed field through an external tank (2.7 mH coil with Q of 20, tuned by 600 pF), and raises `wake` for the PMIC's sequencer when it sees its 8-bit code at 10 mV peak. It runs from the 1.2 V always-on rail (1.08 to 1.32 V, 0 to 70 C) on about 0.8 uA.
 
 The energy detector is square-law by construction. A Vittoz translinear loop of four sg13_lv nMOS, with sources shared pairwise, gates crossed and every bulk at the substrate, gives Iout = Iin²/Iref in weak inversion. Its four drains are cascoded from one gate line, so drain-induced barrier lowering cancels around the loop.
 
@@ -18,53 +18,77 @@ The energy detector is square-law by construction. A Vittoz translinear loop of 
 |---|---|---|
 | bias_gen | `xschem/bias_gen.sch` | takes the 50 nA that the PMIC sinks from `ibias` through an NMOS common-gate device into the master diode, and feeds every block from cascoded mirrors; makes `vcm` |
 | gm_pair | `xschem/gm_pair.sch` | degenerated subthreshold PMOS pair, 300 nA tail, 30 nA peak of I1 − I2 at 10 mV |
-| rectifier | `xschem/rectifier.sch` | forms I1 − I2 at one node, class-B rectifier held by a small amplifier, gm-C offset servo near 1.2 kHz, two copies of \|I1 − I2\| |
-| squarer | `xschem/squarer.sch` | translinear squarer-divider with its drive loops |
+| rectifier | `xschem/rectifier.sch` | forms I1 − I2 at one node, class-B steering rectifier held by a small amplifier, thick-oxide sinking half, gm-C offset servo near 1.2 kHz |
+| rect_mirror | `xschem/rect_mirror.sch` | the rectifier's output devices, which copy each half of \|I1 − I2\| into the squarer's two inputs; drawn |
+| squarer | `xschem/squarer.sch` | translinear squarer-divider with its drive loops; drawn |
 | lp_filter | `xschem/lp_filter.sch` | cap_cmim mirror filter of about 2 pF, energy to the comparator and a copy on `iemon` |
 | comparator | `xschem/comparator.sch` | current comparator, rising threshold Iu·(8 + 2·code), falling threshold half of it, three current-starved output stages |
 | correlator | `rtl/correlator.sv` | 2-flop synchronizers, taps at 0, 8, 16, 25, 33, 41, 49 and 57 samples, `code[7]` sent first, `wake` held until `wake_clr` |
 
-`spice/rubberwake_afe.spice` joins the six cells, and `spice/rubberwake.spice` adds the standard-cell buffer on `det` and the correlator, which runs inside ngspice through `d_cosim` with Icarus (`spice/correlator_cosim.spice`).
+`spice/rubberwake_afe.spice` joins the seven cells, and `spice/rubberwake.spice` adds the standard-cell buffer on `det` and the correlator, which runs inside ngspice through `d_cosim` with Icarus (`spice/correlator_cosim.spice`).
 
 ## Pins
 
 | pin | direction | level |
 |---|---|---|
 | vdda, vssa | supply | 1.08 to 1.32 V always-on rail, ground |
-| lcp, lcn | analog | tank, common mode `vcm` of 0.22 to 0.38 V |
-| ibias | analog | 50 nA sunk by the PMIC, pin at 0.12 to 0.25 V |
+| lcp, lcn | analog | tank, common mode `vcm` of 0.21 to 0.38 V |
+| ibias | analog | 50 nA ±10% over 0 to 70 C, sunk by the PMIC, pin at 0.11 to 0.25 V |
 | trim[2:0] | input | static CMOS levels |
 | iemon | analog output | energy copy, sinks current from a pin held at 0.3 to 0.9 V |
 | det | output | comparator decision, CMOS level |
 | clk, rst_n, code[7:0], wake_clr | logic input | 32.768 kHz, reset, wake code (bit 7 sent first), clear level held until `wake` falls |
 | wake | logic output | set on a new match, held until `wake_clr` |
 
+## Drawn core
+
+The squarer and `rect_mirror` are drawn by one Magic script, `scripts/layout_core.tcl` (`make layout`), which reads each cell's devices from its netlist and places them in one row in common centroid, with shorted dummies at the ends of every matched group, a substrate-tie ring, and every port labelled on metal. The loop devices sit as A B C D D C B A. The views go to `build/layout/`, and `make layout_png` redraws the pictures below with KLayout's Python module (`$PYTHON_EXE`), because Magic's PNM plot shows only a few layers of this kit.
+
+![squarer layout](doc/layout_squarer.png)
+
+![rect_mirror layout](doc/layout_rect_mirror.png)
+
+`signoff/rubberwake_core.toml` signs off both cells: DRC with the kit's KLayout deck, LVS with Magic and netgen, and the row `squarer_law` on the extracted netlist, with Iin driven into the mirror's inputs and through the loop (`benches/core_law.sp`). `signoff/rubberwake.toml` gives both cells their layout keys, so every row there simulates the extracted core with the other cells as schematics.
+
 ## Results
 
-Every figure below comes from the schematics (junction areas and estimated wire loads), simulated by `signoff run signoff/rubberwake.toml` inside `.ci/run` on 2026-12-23. No block is drawn yet. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
+Every figure below comes from `signoff run signoff/rubberwake.toml` and `signoff run signoff/rubberwake_core.toml` on 2026-12-24 in this working tree. The squarer and `rect_mirror` are simulated from their extracted layouts, and every other cell from its schematic with junction areas and estimated wire loads. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | wake_typical: 10 mV frame latency, end of last bit to `wake` | at most 2000 us | −34.8 us | | | met |
 | wake_10mv: the same at every corner | at most 2000 us | −34.8 us | −34.8 us | no wake (1e9) | unmet at fast_hot, pending |
-| no_wake_3mv: wakes at 3 mV | 0 | 0 | 0 | 0 | met |
-| wake_5mv (stretch, wants the extracted core) | at most 2000 us | −65.3 us | | | met on the schematic, gates nothing |
-| squarer_law: law error, Iin 5 to 40 nA, Iref 10 nA | at most 5 % | 2.18 % | 1.53 % | 3.37 % | met on the schematic; the drawn core is not built |
-| gain_spread: sigma/mean of the 10 mV energy, 30 samples | at most 0.10 | 0.163 | | | unmet, pending |
+| no_wake_3mv: wakes at 3 mV | 0 | 0 | 0 | 0 | met (at fast_hot nothing wakes) |
+| wake_5mv (stretch, extracted core) | at most 2000 us | 26.3 us | | | met, gates nothing |
+| squarer_law (models configuration) | at most 5 % | 0.85 % | 3.03 % | 1.89 % | met |
+| squarer_law (core configuration, through the mirrors) | at most 5 % | 0.86 % | 3.05 % | 1.54 % | met |
+| gain_spread: sigma/mean of the 10 mV energy, 30 samples | at most 0.10 | 0.146 | | | unmet, pending |
 | psr_no_toggle: det edges over 0.5 ms of supply ripple | 0 | 0 | 0 | 0 | met |
-| psr_energy: energy shift under supply ripple | at most 10 % | 1.68 % | 4.59 % | 0.15 % | met |
-| idle_current: vdda current at zero input | at most 1.2 uA | 0.713 uA | | | met |
-| stability: worst phase margin | at least 45 deg | 42.1 deg | 40.9 deg | 47.7 deg | unmet at tt and slow_cold (rectifier loop), pending |
+| psr_energy: energy shift under supply ripple | at most 10 % | 0.10 % | 0.26 % | 0.24 % | met |
+| idle_current: vdda current at zero input | at most 1.2 uA | 0.682 uA | | | met |
+| stability: worst phase margin | at least 45 deg | 43.0 deg | 45.5 deg | 44.8 deg | unmet at tt and fast_hot (rectifier loop), pending |
+| startup: settling after a 10 us ramp, kit nMOS sink | at most 1000 us | 114 us | 109 us | 106 us | met |
 | model_agreement | at most 10 % | | | | not built |
 | logic_bench | 0 failures | | | | not built (waits for the model) |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | logic_route, logic_setup, logic_hold | 0, at least 0 ns | | | | not built |
 
-The latency is negative because the correlator matches as soon as the last bit has been sampled near its centre. The trim search chose code 4 at every corner (rising threshold 3.96 mV at tt, 4.04 mV at slow_cold, 3.93 mV at fast_hot). The squarer drive loops have 55 degrees or more and the offset servo 88 degrees, so the stability miss is the rectifier amplifier alone. A planted fault (`tests/faults/squarer_uncrossed_gates.patch`, M3's gate tied to the wrong side of the loop) makes `squarer_law` fail, as the fault check shows.
+The project's own rows are below. The rectifier rows run `benches/rectifier_dr4.sp` at each corner at 0 and 70 C and at 1.08 and 1.32 V, and the figure is the worst of the four.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| rectifier_idle: output at zero input | at most 1 nA | 0.17 nA | 0.075 nA | 0.55 nA | met |
+| rectifier_ms_4mv: delivered mean square against the ideal | 0.8 to 1.25 | 0.60 | 0.29 | 0.64 | unmet, pending |
+| rectifier_ms_10mv: the same at 10 mV | 0.8 to 1.25 | 0.70 | 0.67 | 0.67 | unmet, pending |
+| gain_spread_settled: energy drift before the window, every sample | at most 1 % | 1.57 % | | | unmet, pending |
+| psr_energy_settled: energy drift before the window | at most 1 % | 0.55 % | 0.78 % | 0.67 % | met |
+| psr_idle_settled: zero-input energy drift before the ripple | at most 0.1 nA | 0.003 nA | 0.28 nA | 0 nA | unmet at slow_cold, pending |
+
+The latency is negative because the correlator matches as soon as the last bit has been sampled near its centre. The trim search chose code 0 at every corner, the bottom of the range, with rising thresholds of 4.69 mV at tt, 5.40 mV at slow_cold and 4.30 mV at fast_hot, so the slow_cold threshold lies outside the 3.5 to 4.8 mV window (`trim_centre` in `signoff/pending`). At fast_hot the squarer's idle output holds the zero-input energy at the falling threshold, so `det` stays high and nothing wakes. Both configurations' planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, `bias_no_startup` (no start-up device) fails `startup` at slow_cold, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer.
 
 ## Tools
 
-The project needs the machine image's EDA tools: ngspice 45 with the Icarus bridge, xschem, Icarus Verilog, Tcl, make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so CI lets it land, but nothing is signed off while a row stands there.
+The project needs the machine image's EDA tools: ngspice 45 with the Icarus bridge, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`, for the layout pictures only), Icarus Verilog, Tcl, make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so CI lets it land, but nothing is signed off while a row stands there.
 
 ## Getting started
 
@@ -76,17 +100,32 @@ This command builds the logic and passes the tests of the law-error measurement,
 
     apt-get update && apt-get install -y tcl make && make all test
 
-`make signoff` runs the whole sign-off. `.ci/run` does all of this and prints the open items. The last full run of `.ci/run` on a clean clone took 14.5 minutes (88 CPU minutes) on 8 cores.
+`make signoff` runs the models configuration. `.ci/run` does all of this, prints the open items and runs `signoff run` on every configuration in `signoff/`. The last full run of `.ci/run` on a clean clone took CI_MINUTES on 8 cores.
+
+## Records
+
+Runs too long for CI are make targets whose tables are committed under `doc/records/`, each with its command and date. They use the schematics of every cell, and their own corner headers where a crossing is not one of the three corners.
+
+| target | table | what it shows |
+|---|---|---|
+| `make records_startup` | `startup.md` | a 1 ms ramp at slow_cold, and the sink turned on 200 us after the rail |
+| `make powerup` | `powerup.md` | the rail ramped from 0 V with the filter capacitor discharged; `det` and `wake` must stay low |
+| `make frames_mismatch` | `frames_mismatch.md` | the 3 mV and 10 mV frames on 30 fixed-seed mismatch samples at tt, trimmed once at the typical process |
+| `make crossings` | `crossings.md` | each block's shortest bench at ss, 0 C, 1.32 V and ff, 70 C, 1.08 V with the passives at either extreme, and the frames with `ibias` at 45 and 55 nA |
+
+The bias current `ibias` must be 50 nA within ±10% over 0 to 70 C. A 10% error moves the threshold energy by about 6.5%, about 3% in input terms, because the pair's gain follows the tail to the power 0.68.
 
 ## Checks that are waived or not run
 
-- The specification asks for a script of the project's own that measures two of the kit's rules (LU.b and the wide-metal spacing). It is waived, because the kit's KLayout DRC deck that `signoff` runs on every drawn block checks both rules. No block is drawn yet.
+- The specification asks for a script of the project's own that measures two of the kit's rules (LU.b and the wide-metal spacing). It is waived, because the kit's KLayout DRC deck that `signoff` runs on the two drawn cells checks both: its logs of the core configuration show the rules LU.b, M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR executed, and both cells pass.
 - The real-number model, its agreement row, the logic bench around the model and the OpenROAD flow of the correlator are not built. They are listed in `signoff/pending`.
 - Noise has not been estimated. It will come from `.noise` and be labelled as an estimate.
-- The runs at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), the 30-sample frame records, the strong-field frames and the power-up record are not made yet.
+- The whole crossing table (`make crossings`) was not run on the final circuits; single crossings of the squarer, the rectifier and the start-up were run while they were designed (`doc/notes_frontend.md`, `doc/records/startup.md`). The strong-field frames are not made yet, and the power-up record predates the servo's start-up repair.
+- `signoff` notes that `gain_spread`, `psr_idle`, `psr_energy` and `idle_current` reach their operating point only through ngspice's transient fallback. The first three print the energy's drift before their window, held by the rows above; `idle_current` averages over 1.5 to 2 ms and prints no drift.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, with the fix and the covering test of each case.
 - `doc/failures.rst`: every design failure met, with its cause and fix.
 - `doc/notes_frontend.md`, `doc/notes_logic.md`: design notes of the front end and the correlator.
+- `doc/records/`: the record tables.
