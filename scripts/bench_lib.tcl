@@ -37,12 +37,10 @@ proc bench::write_text {path text} {
     close $handle
 }
 
-# Turn a bench deck into one for this corner: its own models, cells and temperature give way
-proc bench::corner_deck {deck header netlist} {
-    variable folder
-    set directory [file dirname [file normalize $deck]]
+# Turn a deck's text into one for a corner: its own models, cells and temperature give way
+proc bench::corner_text {text directory header netlist} {
     set lines {}
-    foreach line [split [bench::read_text $deck] \n] {
+    foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.lib\s} $line] || [regexp -nocase {^\s*\.temp\s} $line]
             || [regexp -nocase {^\s*\.include\s+\S*build/xschem/} $line]} {
             continue
@@ -52,9 +50,15 @@ proc bench::corner_deck {deck header netlist} {
         }
         lappend lines $line
     }
-    set lines [linsert $lines 1 ".include $header" ".include $netlist"]
+    return [join [linsert $lines 1 ".include $header" ".include $netlist"] \n]
+}
+
+# Write a bench deck for this corner into the run folder
+proc bench::corner_deck {deck header netlist} {
+    variable folder
+    set directory [file dirname [file normalize $deck]]
     set path [file join $folder [file tail $deck]]
-    bench::write_text $path [join $lines \n]
+    bench::write_text $path [bench::corner_text [bench::read_text $deck] $directory $header $netlist]
     return $path
 }
 

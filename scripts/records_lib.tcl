@@ -1,5 +1,7 @@
 # Record helpers
 
+source [file join [file dirname [info script]] bench_lib.tcl]
+
 namespace eval records {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable parallel [expr {[info exists ::env(RECORDS_JOBS)] && [string is integer -strict $::env(RECORDS_JOBS)] ? $::env(RECORDS_JOBS) : 2}]
@@ -72,30 +74,14 @@ proc records::netlist {path} {
     return $path
 }
 
-# Turn a bench deck into a run deck for a header: its own models, cells and temperature give way
+# Turn a bench deck into a run deck for a header, with its parameters set
 proc records::corner_deck {deck folder header netlist {assignments {}}} {
     set directory [file dirname [file normalize $deck]]
-    set text [records::read_text $deck]
-    foreach {name value} $assignments {
-        set pattern "(?n)^\\.param\\s+$name\\s*=\\s*\\S+\\s*$"
-        if {[regsub -all $pattern $text ".param $name=$value" text] != 1} {
-            records::fail "[file tail $deck] has no single .param line for $name"
-        }
+    if {[catch {set text [bench::set_params [records::read_text $deck] $assignments]} message]} {
+        records::fail "[file tail $deck]: $message"
     }
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.lib\s} $line] || [regexp -nocase {^\s*\.temp\s} $line]
-            || [regexp -nocase {^\s*\.include\s+\S*build/xschem/} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
-            set line ".include [file join $directory $path]"
-        }
-        lappend lines $line
-    }
-    set lines [linsert $lines 1 ".include $header" ".include $netlist"]
     set path [file join $folder run.sp]
-    records::write_text $path [join $lines \n]
+    records::write_text $path [bench::corner_text $text $directory $header $netlist]
     return $path
 }
 
