@@ -44,7 +44,7 @@ proc records::header {path process temp vdd passives seed {mismatch 0}} {
     set mos mos_$process$suffix
     set lines [list "* run at $process, $vdd V, $temp C, res $passives, cap $passives, seed $seed" \
         ".lib [file join $models cornerMOSlv.lib] $mos" \
-        ".lib [file join $models cornerMOShv.lib] mos_$process" \
+        ".lib [file join $models cornerMOShv.lib] $mos" \
         ".lib [file join $models cornerRES.lib] res_$passives$suffix" \
         ".lib [file join $models cornerCAP.lib] cap_$passives$suffix" \
         ".lib [file join $models cornerHBT.lib] hbt_$passives" \

@@ -100,7 +100,7 @@ This command builds the logic and passes the tests of the law-error measurement,
 
     apt-get update && apt-get install -y tcl make && make all test
 
-`make signoff` runs the models configuration. `.ci/run` does all of this, prints the open items and runs `signoff run` on every configuration in `signoff/`. The last full run of `.ci/run` on a clean clone took CI_MINUTES on 8 cores.
+`make signoff` runs the models configuration. `.ci/run` does all of this, prints the open items and runs `signoff run` on every configuration in `signoff/`. The last full run of `.ci/run` on a clean clone took 30 minutes (142 CPU minutes) on 8 cores, with a record run sharing the machine for most of it.
 
 ## Records
 
@@ -110,7 +110,7 @@ Runs too long for CI are make targets whose tables are committed under `doc/reco
 |---|---|---|
 | `make records_startup` | `startup.md` | a 1 ms ramp at slow_cold, and the sink turned on 200 us after the rail |
 | `make powerup` | `powerup.md` | the rail ramped from 0 V with the filter capacitor discharged; `det` and `wake` must stay low |
-| `make frames_mismatch` | `frames_mismatch.md` | the 3 mV and 10 mV frames on 30 fixed-seed mismatch samples at tt, trimmed once at the typical process |
+| `make frames_mismatch` | `frames_mismatch.md` | the 3 mV and 10 mV frames on 30 fixed-seed mismatch samples at tt, trimmed once at the typical process; the committed table has no mismatch on the thick-oxide devices and must be run again |
 | `make crossings` | `crossings.md` | each block's shortest bench at ss, 0 C, 1.32 V and ff, 70 C, 1.08 V with the passives at either extreme, and the frames with `ibias` at 45 and 55 nA |
 
 The bias current `ibias` must be 50 nA within ±10% over 0 to 70 C. A 10% error moves the threshold energy by about 6.5%, about 3% in input terms, because the pair's gain follows the tail to the power 0.68.
