@@ -52,7 +52,7 @@ The squarer and `rect_mirror` are drawn by one Magic script, `scripts/layout_cor
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rubberwake.toml` and `signoff run signoff/rubberwake_core.toml` on 2026-12-24 in this working tree. The squarer and `rect_mirror` are simulated from their extracted layouts, and every other cell from its schematic with junction areas and estimated wire loads. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
+Every figure below comes from `signoff run` on both configurations inside `.ci/run` on a clean clone on 2026-12-24. The squarer and `rect_mirror` are simulated from their extracted layouts, and every other cell from its schematic with junction areas and estimated wire loads. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Every figure below comes from `signoff run signoff/rubberwake.toml` and `signoff
 | psr_energy: energy shift under supply ripple | at most 10 % | 0.10 % | 0.26 % | 0.24 % | met |
 | idle_current: vdda current at zero input | at most 1.2 uA | 0.682 uA | | | met |
 | stability: worst phase margin | at least 45 deg | 43.0 deg | 45.5 deg | 44.8 deg | unmet at tt and fast_hot (rectifier loop), pending |
-| startup: settling after a 10 us ramp, kit nMOS sink | at most 1000 us | 114 us | 109 us | 106 us | met |
+| startup: settling after a 10 us ramp, kit nMOS sink | at most 1000 us | 114 us | 109 us | 105 us | met |
 | model_agreement | at most 10 % | | | | not built |
 | logic_bench | 0 failures | | | | not built (waits for the model) |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | | met |
