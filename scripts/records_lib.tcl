@@ -19,18 +19,11 @@ proc records::fail {message} {
     exit 1
 }
 
-proc records::read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+interp alias {} records::read_text {} bench::read_text
 
 proc records::write_text {path text} {
     file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+    bench::write_text $path $text
 }
 
 # Write a corner header with the kit's corner files, as signoff does
