@@ -125,6 +125,23 @@ proc bench::assignments {words} {
     return $assignments
 }
 
+# Put the compiled correlator and its d_cosim card in a run folder, and return the card's path
+# The logic is linked beside the decks, since ngspice lowers the case of sim_args paths.
+proc bench::cosim_card {folder} {
+    variable root
+    set vvp [file join $root build logic correlator.vvp]
+    if {![file readable $vvp]} {
+        error "$vvp is missing; run make first"
+    }
+    file delete -force [file join $folder correlator.vvp]
+    file link -symbolic [file join $folder correlator.vvp] $vvp
+    set card [bench::fill [bench::read_text [file join $root spice correlator_cosim.spice]] \
+        [list {$ROOT/build/logic/correlator.vvp} ./correlator.vvp]]
+    set path [file join $folder correlator_cosim.spice]
+    bench::write_text $path $card
+    return $path
+}
+
 # Read one figure written as name = value
 proc bench::figure {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {

@@ -139,6 +139,14 @@ proc records::figure {text name} {
     return $value
 }
 
+# Read several figures, writing missing for each one absent
+proc records::figures {text names} {
+    return [lmap name $names {
+        set value [records::figure $text $name]
+        expr {$value eq "" ? "missing" : $value}
+    }]
+}
+
 # Write a record table in Markdown with its command and date
 proc records::table {path title intro command header rows} {
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]

@@ -5,10 +5,6 @@ source [file join [file dirname [info script]] records_lib.tcl]
 set root $records::root
 set out [file join $root build records powerup]
 file delete -force $out
-set vvp [file join $root build logic correlator.vvp]
-if {![file readable $vvp]} {
-    records::fail "$vvp is missing; run make first"
-}
 
 # List the corners as process, temperature, supply and passives
 set corners {
@@ -17,21 +13,19 @@ set corners {
     {fast_hot ff 70 1.32 bcs}
 }
 set template [records::read_text [file join $root benches powerup.sp]]
-set cosim [records::read_text [file join $root spice correlator_cosim.spice]]
 set jobs {}
 foreach corner $corners {
     lassign $corner name process temp vdd passives
     set folder [file join $out $name]
     file mkdir $folder
-
-    # Link the compiled logic beside the deck, since ngspice lowers the case of sim_args paths
-    file link -symbolic [file join $folder correlator.vvp] $vvp
-    records::write_text [file join $folder correlator_cosim.spice] \
-        [string map [list {$ROOT/build/logic/correlator.vvp} ./correlator.vvp] $cosim]
     set header [records::header [file join $folder header.spice] $process $temp $vdd $passives 1]
     set netlist [records::netlist [file join $folder cells.spice]]
-    set deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-        @COSIM@ [file join $folder correlator_cosim.spice]] $template]
+    if {[catch {
+        set cosim [bench::cosim_card $folder]
+        set deck [bench::fill $template [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @COSIM@ $cosim]]
+    } message]} {
+        records::fail "powerup.sp: $message"
+    }
     records::write_text [file join $folder powerup.sp] $deck
     lappend jobs [list $name $folder {} [list sh -c "cd [records::quote $folder] && ngspice -b powerup.sp"]]
 }
@@ -45,14 +39,9 @@ foreach corner $corners {
     lassign $corner name process temp vdd passives
     lassign [dict get $results $name] status text
     set row [list $name $process $temp $vdd $passives]
-    set values {}
-    foreach figure $names {
-        set value [records::figure $text $figure]
-        if {$value eq ""} {
-            set value missing
-            set status failed
-        }
-        lappend values $value
+    set values [records::figures $text $names]
+    if {"missing" in $values} {
+        set status failed
     }
     lassign $values det_high peak wakes
     if {$status eq "ok" && ($det_high > 0 || $wakes > 0)} {

@@ -30,15 +30,11 @@ foreach case $cases {
     lassign [dict get $results $name] status
     set logs [glob -nocomplain [file join $out $name sim spec startup * run.log]]
     set text [expr {[llength $logs] == 1 ? [records::read_text [lindex $logs 0]] : ""}]
-    set row [list $words $corner]
-    foreach figure $names {
-        set value [records::figure $text $figure]
-        if {$value eq ""} {
-            set value missing
-            set status failed
-        }
-        lappend row $value
+    set values [records::figures $text $names]
+    if {"missing" in $values} {
+        set status failed
     }
+    set row [list $words $corner {*}$values]
     set settle [lindex $row 2]
     if {$status ne "ok" || ![string is double -strict $settle] || $settle > 1000} {
         set status failed

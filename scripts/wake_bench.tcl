@@ -33,19 +33,9 @@ if {[dict exists $overrides trim]} {
 }
 lassign [bench::setup] header netlist
 set folder $bench::folder
-set vvp [file join $root build logic correlator.vvp]
-if {![file readable $vvp]} {
-    bench::fail "$vvp is missing; run make first"
-}
-
-# Link the compiled logic beside the decks, since ngspice lowers the case of sim_args paths
-file delete -force [file join $folder correlator.vvp]
-file link -symbolic [file join $folder correlator.vvp] $vvp
-set cosim [bench::read_text [file join $root spice correlator_cosim.spice]]
-if {[catch {set cosim [bench::fill $cosim [list {$ROOT/build/logic/correlator.vvp} ./correlator.vvp]]} message]} {
+if {[catch {set cosim [bench::cosim_card $folder]} message]} {
     bench::fail "correlator_cosim.spice: $message"
 }
-bench::write_text [file join $folder correlator_cosim.spice] $cosim
 
 set corner [list @HEADER@ $header @NETLIST@ $netlist]
 
@@ -72,7 +62,7 @@ if {[dict exists $overrides trim]} {
 
 # Send the frame at the corner's supply and temperature
 set assignments [dict merge [dict create amplitude ${amplitude_mv}m trim $code] $overrides]
-set deck [write_deck frame.sp [list {*}$corner @ROOT@ $root @COSIM@ [file join $folder correlator_cosim.spice]] $assignments]
+set deck [write_deck frame.sp [list {*}$corner @ROOT@ $root @COSIM@ $cosim] $assignments]
 set text [bench::simulate $deck]
 puts "latency_us = [bench::figure $text latency_us]"
 puts "wakes = [bench::figure $text wakes]"
