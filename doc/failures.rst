@@ -85,7 +85,7 @@ Limiter on the shared pMOS source
    A current limiter on the common source of MPA, MP1 and MP2 also starved MP2, and the loop bench found a second state with ``i1`` at the rail and both halves on. The limiter was moved to MA's source. Five limiter units bounded the sinking half at 54 nA but cut the 4 mV mean square to 0.013 of the ideal, so eight are used, which bound it only at 127 to 188 nA.
 
 Idle energy at fast_hot from the squarer
-   With both inputs open, the squarer gives about 3.4 nA at fast_hot, so the zero-input energy into the comparator (4.7 nA) sits at the falling threshold of code 0, ``det`` stays high through the off bits and the 10 mV frame does not wake there. This is open.
+   With both inputs open, the squarer gave 3.3 nA at fast_hot, so the zero-input energy into the comparator (4.7 nA) sat at the falling threshold of code 0, ``det`` stayed high through the off bits and the 10 mV frame did not wake there. The s34 driver MS (thin oxide, 1/1) rests with its gate at ground and leaks 3.3 nA, and M3 cannot supply it with iin2 starved, so all of it flows through M4 into ``iout``. A 1/4 driver still leaked 2.0 nA and a 0.3/4 one 1.2 nA. Two and three stacked 1/1 drivers left 1.6 nA and 1.1 nA. A thick-oxide 2/1 driver behind the 0.3/48 follower idled at 15 pA, but at slow_cold it needed g3 near 0.57 V, iin2 clipped at the 1.08 V rail and the law fell to 0.41 of the ideal at 10 nA. MS is now a thick-oxide 6/0.5 device behind a 4/0.5 follower, which idles at 0.16 nA at fast_hot and keeps the law error at 3.4% at slow_cold (squarer bench, extracted).
 
 Squarer
 -------
@@ -115,7 +115,7 @@ Loop gates at ground at fast_hot
    With the s12 source device MT as a diode, the gate line ``a`` sat at 0.01 V at fast_hot, and lifting it pushed ``iin`` to the rail at slow_cold. MT's gate is now on ``b``, which holds s12 near 0.12 V at every corner.
 
 Ringing through the b loop
-   With MT on ``b``, s12 was held only by the b loop, which rang near 500 kHz, and the a loop kept 2 to 8 degrees at 5 nA. About 7 pF of cap_cmim on s12 makes it an AC ground and gives the b loop 45 degrees or more at 100 nA.
+   With MT on ``b``, s12 was held only by the b loop, which rang near 500 kHz, and the a loop kept 2 to 8 degrees at 5 nA. About 7 pF of cap_cmim on s12 made it an AC ground and gave the b loop 47 degrees at 100 nA. After the s34 driver moved to thick oxide, the drawn cell's b loop kept 43.0 to 44.0 degrees at 100 nA. A larger capacitor on ``iref`` (21 um square) lowered it to 42.7 degrees and a smaller one (7 um) to 43.7, while eight s12 units (about 9 pF) give 48.1 degrees or more at every corner.
 
 Cascode pole at low current
    The cascode-node pole and the crossover both scale with the input current, and the a and s34 loops kept 4 to 10 degrees at 5 nA. Input capacitors and a feed-forward capacitor from ``iin`` to ``a`` restore the margin, at the cost of the bandwidth at 12 nA (about 0.1 MHz extracted, against the plan's 1 MHz, and a dynamic gain of 0.85 at 12 nA peak).

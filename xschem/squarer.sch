@@ -147,7 +147,7 @@ N 2620 50 2660 50 {lab=a}
 N 2660 50 2660 -150 {lab=a}
 N 2620 0 2640 0 {lab=vssa}
 N 2640 0 2640 -210 {lab=vssa}
-T {0.3/48 followers at 40 nA (0.3 um, because the kit draws no contact on a 0.15 um finger): room for the cascode at fast_hot, iin below vdda - 0.2 V at slow_cold} 2560 80 0 0 0.25 0.25 {}
+T {0.3/48 follower at 40 nA (0.3 um, because the kit draws no contact on a 0.15 um finger): room for the cascode at fast_hot, iin below vdda - 0.2 V at slow_cold} 2560 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MF2 l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.102p as=0.102p pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 N 2820 -30 2820 -540 {lab=vdda}
@@ -159,7 +159,7 @@ N 2860 50 2860 -270 {lab=b}
 N 2820 0 2840 0 {lab=vssa}
 N 2840 0 2840 -210 {lab=vssa}
 T {0.3/40 follower at 40 nA drives b} 2760 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MF3 l=48u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.102p as=0.102p pd=1.28u ps=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MF3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 N 3020 -30 3020 -540 {lab=vdda}
 N 2980 0 2960 0 {lab=iin2}
@@ -169,6 +169,7 @@ N 3020 50 3060 50 {lab=g3}
 N 3060 50 3060 -570 {lab=g3}
 N 3020 0 3040 0 {lab=vssa}
 N 3040 0 3040 -210 {lab=vssa}
+T {4/0.5 follower at 40 nA: a small gate-source drop, so iin2 stays below the rail at slow_cold with the thick-oxide driver} 2960 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MFG l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 N 3220 -30 3220 -540 {lab=vdda}
@@ -180,7 +181,7 @@ N 3260 50 3260 -420 {lab=cg}
 N 3220 0 3240 0 {lab=vssa}
 N 3240 0 3240 -210 {lab=vssa}
 T {2/1 follower from iref puts cg so that the loop drains sit 0.05 to 0.2 V above their sources} 3160 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=MS l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 0 0 0 {name=MS l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=2.04p as=2.04p pd=12.68u ps=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 N 3420 -30 3420 -330 {lab=s34}
 N 3380 0 3360 0 {lab=g3}
@@ -190,7 +191,7 @@ N 3420 50 3460 50 {lab=vssa}
 N 3460 50 3460 -210 {lab=vssa}
 N 3420 0 3440 0 {lab=vssa}
 N 3440 0 3440 -210 {lab=vssa}
-T {1/1 s34 driver: leaks little at fast_hot, sinks 720 nA at 80 nA input within the headroom} 3360 80 0 0 0.25 0.25 {}
+T {thick-oxide s34 driver: a thin-oxide one leaks 3.3 nA at fast_hot with g3 at 0, all of it through M4 into iout; 6/0.5 sinks 720 nA at 80 nA input within the headroom} 3360 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=MB0 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 N 3620 -30 3620 -600 {lab=ib_sq}
@@ -337,7 +338,7 @@ N 6400 -30 6400 -180 {lab=s12}
 N 6400 30 6400 50 {lab=vssa}
 N 6400 50 6440 50 {lab=vssa}
 N 6440 50 6440 -210 {lab=vssa}
-T {six 28.5 um units, about 7 pF, holds s12 at the signal frequency, so M2 keeps Iref; large, so the MT path of the b loop stays below its crossover} 6360 80 0 0 0.25 0.25 {}
+T {eight 28.5 um units, about 9 pF, hold s12 at the signal frequency, so M2 keeps Iref; large, so the MT path of the b loop stays below its crossover (48 degrees at 100 nA)} 6360 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 6600 0 0 0 {name=CS12B model=cap_cmim w=28.5u l=28.5u m=1 spiceprefix=X}
 N 6600 -30 6600 -180 {lab=s12}
 N 6600 30 6600 50 {lab=vssa}
@@ -386,12 +387,22 @@ N 8200 30 8200 50 {lab=a}
 N 8200 50 8240 50 {lab=a}
 N 8240 50 8240 -150 {lab=a}
 T {bypasses the a follower above its pole: 45 degrees at 100 nA} 8160 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 8400 0 0 0 {name=CS12G model=cap_cmim w=28.5u l=28.5u m=1 spiceprefix=X}
+N 8400 -30 8400 -180 {lab=s12}
+N 8400 30 8400 50 {lab=vssa}
+N 8400 50 8440 50 {lab=vssa}
+N 8440 50 8440 -210 {lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 8600 0 0 0 {name=CS12H model=cap_cmim w=28.5u l=28.5u m=1 spiceprefix=X}
+N 8600 -30 8600 -180 {lab=s12}
+N 8600 30 8600 50 {lab=vssa}
+N 8600 50 8640 50 {lab=vssa}
+N 8640 50 8640 -210 {lab=vssa}
 N 20 -120 1660 -120 {}
 N -40 -150 8240 -150 {lab=a}
 C {lab_pin.sym} -40 -150 0 0 {name=l_a sig_type=std_logic lab=a}
-N 20 -180 7400 -180 {lab=s12}
+N 20 -180 8600 -180 {lab=s12}
 C {lab_pin.sym} 20 -180 0 0 {name=l_s12 sig_type=std_logic lab=s12}
-N 20 -210 8040 -210 {lab=vssa}
+N 20 -210 8640 -210 {lab=vssa}
 N 420 -240 1860 -240 {}
 N 360 -270 5420 -270 {lab=b}
 C {lab_pin.sym} 360 -270 0 0 {name=l_b sig_type=std_logic lab=b}
@@ -409,7 +420,7 @@ N 2620 -540 3220 -540 {lab=vdda}
 N 3020 -570 6220 -570 {lab=g3}
 C {lab_pin.sym} 3020 -570 0 0 {name=l_g3 sig_type=std_logic lab=g3}
 N 3560 -600 6180 -600 {lab=ib_sq}
-T {operating point, tt, Iin = Iin2 = 30 nA, Iref = ib_sq = 10 nA: iin 0.63 V, iin2 0.62 V, iref 0.56 V, a 0.23 V, b 0.19 V, g3 0.22 V, s12 0.14 V, s34 0.11 V, cg 0.41 V, iout 93 nA; followers 40 nA each, cg follower 10 nA; slow_cold at 80 nA: iin and iin2 at least 0.23 V below vdda} 0 -680 0 0 0.4 0.4 {}
+T {operating point, tt, Iin = Iin2 = 30 nA, Iref = ib_sq = 10 nA: iin 0.63 V, iin2 0.72 V, iref 0.56 V, a 0.23 V, b 0.19 V, g3 0.54 V, s12 0.14 V, s34 0.11 V, cg 0.41 V, iout 92 nA; followers 40 nA each, cg follower 10 nA; slow_cold at 80 nA: iin 0.83 V, iin2 0.97 V} 0 -680 0 0 0.4 0.4 {}
 C {iopin.sym} 2620 -540 0 0 {name=p_vdda lab=vdda}
 C {iopin.sym} 20 -210 0 0 {name=p_vssa lab=vssa}
 C {ipin.sym} 1620 -390 0 1 {name=p_iin lab=iin}
