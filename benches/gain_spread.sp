@@ -23,8 +23,9 @@ let energy = -energy
 let energy_gain = energy * 1e9 / 100
 echo "energy_gain = $&energy_gain"
 
-* Show the energy settled before the window, since the operating point may come from the transient fallback
-meas tran energy_before avg i(vmon) from=1.0m to=1.1m
+* Show the energy settled before the window, since the operating point may come from the transient fallback.
+* The window spans 12 whole carrier cycles, because the energy keeps a 125 kHz ripple of about 30 nA peak-to-peak.
+meas tran energy_before avg i(vmon) from=1.004m to=1.1m
 let settle_pct = 100 * abs(-energy_before / energy - 1)
 echo "settle_pct = $&settle_pct"
 .endc

@@ -25,8 +25,9 @@ tran 50n 1.4m 0 50n
 meas tran energy_clean avg i(vmon) from=0.9m to=1.4m
 set clean = "$&energy_clean"
 
-* Show the energy settled before the window, since the operating point may come from the transient fallback
-meas tran energy_before avg i(vmon) from=0.8m to=0.9m
+* Show the energy settled before the window, since the operating point may come from the transient fallback.
+* The window spans 12 whole carrier cycles, because the energy keeps a 125 kHz ripple.
+meas tran energy_before avg i(vmon) from=0.804m to=0.9m
 let settle_pct = 100 * abs(energy_before / energy_clean - 1)
 echo "settle_pct = $&settle_pct"
 alterparam ripple = 25m

@@ -15,18 +15,19 @@
 .param amplitude=0 trim=0
 .csparam vdd_half={vdd/2}
 
-* 50 mV peak-to-peak 1 MHz square with 10 ns edges on the rail from 0.4 ms
+* 50 mV peak-to-peak 1 MHz square with 10 ns edges on the rail from 1 ms
 vdd vdda_dc 0 {vdd}
-vripple vdda vdda_dc pulse(-25m 25m 0.4m 10n 10n {0.5u - 10n} 1u)
+vripple vdda vdda_dc pulse(-25m 25m 1m 10n 10n {0.5u - 10n} 1u)
 
-.tran 50n 1m 0 50n
+.tran 50n 1.6m 0 50n
 .control
 save v(det) v(vdda) v(xafe.xbias.pg) i(vmon)
 run
 
-* Show the energy settled before the ripple starts, since the operating point may come from the transient fallback
-meas tran energy_early avg i(vmon) from=0.3m to=0.35m
-meas tran energy_late avg i(vmon) from=0.35m to=0.4m
+* Show the energy settled before the ripple starts, since the operating point may come from the transient fallback.
+* At slow_cold the zero-input energy takes about 0.8 ms to reach its rest level of 1.5 nA.
+meas tran energy_early avg i(vmon) from=0.9m to=0.95m
+meas tran energy_late avg i(vmon) from=0.95m to=1m
 let settle_na = 1e9 * abs(energy_late - energy_early)
 echo "settle_na = $&settle_na"
 
@@ -34,11 +35,11 @@ echo "settle_na = $&settle_na"
 let high = v(det) gt vdd_half
 let points = length(high)
 let edges = abs(high[1, points - 1] - high[0, points - 2])
-let window = (time[1, points - 1] gt 0.5m)
+let window = (time[1, points - 1] gt 1.1m)
 let toggles = mean(edges * window) * (points - 1)
 echo "toggles = $&toggles"
 let bias_line = v(vdda) - v(xafe.xbias.pg)
-meas tran bias_ripple pp bias_line from=0.5m to=1m
+meas tran bias_ripple pp bias_line from=1.1m to=1.6m
 let bias_ripple_mv = bias_ripple * 1e3
 echo "bias_ripple_mv = $&bias_ripple_mv"
 .endc

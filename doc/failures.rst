@@ -162,6 +162,12 @@ Standard-cell port order
 Bench source impedance
    Bench current sources with 100 Mohm to vdda added 5 nA to each squarer input, which looked like a dynamic gain error of 1.5 to 5. Bench sources at the nA level now have 10 Gohm, which stands for a cascoded mirror.
 
+Settling windows of a half carrier cycle
+   The gain-spread and supply-rejection benches compared the energy over 100 us before their window with the window's own. The energy keeps a 125 kHz ripple of about 30 nA peak-to-peak, and 100 us holds 12.5 carrier cycles, so the half cycle left over moved the early mean by up to 0.7% with nothing drifting (mismatch sample 15 read 0.65% over 100 us and 0.006% over 96 us). Both windows now span 12 whole cycles.
+
+Zero-input energy still rising at 0.4 ms
+   The supply-rejection bench at zero input started its ripple at 0.4 ms, but at slow_cold the zero-input energy rises from 0.03 nA to its rest level of 1.49 nA only after about 0.8 ms, so the energy drifted by 0.13 to 0.28 nA before the ripple. The ripple now starts at 1 ms, and the drift before it is 0.001 nA at slow_cold.
+
 Time step too small
    Some mismatch samples and the trim threshold runs at slow_cold and fast_hot stopped with "timestep too small" at node ``ibias``. The runs now use ``rshunt=1e12`` and ``chgtol=1e-16``. The 1 Tohm shunts add 1 pA at most to any node.
 
