@@ -1,5 +1,6 @@
 * energy gain at 10 mV before trim, one mismatch sample
 .lib cornerMOSlv.lib mos_tt_mismatch
+.lib cornerMOShv.lib mos_tt_mismatch
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include ../build/xschem/bias_gen.spice

@@ -1,5 +1,6 @@
 * idle current at zero input
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include ../build/xschem/bias_gen.spice

@@ -1,5 +1,6 @@
 * squarer law, dc sweep of Iin at Iref 10 nA
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include ../build/xschem/squarer.spice

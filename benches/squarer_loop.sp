@@ -1,5 +1,6 @@
 * squarer drive loops, phase margins at Iin of 5, 12, 40 and 100 nA
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include ../build/xschem/squarer.spice
