@@ -121,7 +121,7 @@ Cascode pole at low current
    The cascode-node pole and the crossover both scale with the input current, and the a and s34 loops kept 4 to 10 degrees at 5 nA. Input capacitors and a feed-forward capacitor from ``iin`` to ``a`` restore the margin, at the cost of the bandwidth at 12 nA (about 0.1 MHz extracted, against the plan's 1 MHz, and a dynamic gain of 0.85 at 12 nA peak).
 
 Dynamic gain at 125 kHz
-   ``benches/squarer_dynamic.sp`` feeds both inputs with a full-wave rectified 125 kHz current and compares the mean output with the mean of Iin times Iin2 over Iref. The drawn squarer delivers 0.83, 0.85 and 0.91 of it at 5, 12 and 30 nA peak at tt (0.82 to 0.90 at slow_cold, 0.85 to 0.90 at fast_hot), and 0.98 to 1.03 with a 12.5 kHz carrier, so the loss is the drive loops' bandwidth. Removing the input capacitors gave 0.83 at 12 nA, removing the feed-forward capacitor 0.84, and two or four times the follower current 0.84 and 0.85, so neither the compensation nor the followers set it. The loop devices' own transconductance at 12 nA against their gate and drain capacitance is left, and the pole at 12 nA stays near 0.1 MHz against the plan's 1 MHz. The trim absorbs the loss at the threshold level, and the 4 mV and 10 mV energies differ from the square law by about 7%.
+   ``benches/squarer_dynamic.sp`` feeds both inputs with a full-wave rectified 125 kHz current and compares the mean output with the mean of Iin times Iin2 over Iref. The drawn squarer delivers 0.83, 0.85 and 0.91 of it at 5, 12 and 30 nA peak at tt (0.82 to 0.90 at slow_cold, 0.85 to 0.90 at fast_hot), and 0.98 to 1.03 with a 12.5 kHz carrier at tt, so the loss is the drive loops' bandwidth. Removing the input capacitors gave 0.83 at 12 nA, removing the feed-forward capacitor 0.84, and two or four times the follower current 0.84 and 0.85, so neither the compensation nor the followers set it. The loop devices' own transconductance at 12 nA against their gate and drain capacitance is left, and the pole at 12 nA stays near 0.1 MHz against the plan's 1 MHz. The trim absorbs the loss at the threshold level, and the 4 mV and 10 mV energies differ from the square law by about 7%.
 
 Followers too narrow to draw
    The kit's generator left too little Metal1 area and spacing on a 0.15 um finger (M1.d, M1.b). The followers are now 0.3/48 and 0.3/40.
