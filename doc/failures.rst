@@ -135,6 +135,18 @@ Comparator
 One starved stage
    With a single current-starved inverter, ``det`` settled at 0.09 V when the energy sat just above the threshold, because drain-induced barrier lowering in the mirror and trim devices leaves node ``x`` with little gain. Three starved stages now follow ``x``, and the hysteresis switch closes the loop from ``det``.
 
+Trim sources sized by width
+   The trim sources of each half were single devices 1, 2 and 4 um wide at L = 8 um. The rising thresholds at tt rose by 1.76, 1.48, 1.78, 1.07, 1.79, 1.50 and 1.80 nA from one code to the next, so the step from code 3 to code 4 was 40% short, and the wide devices drew one mismatch value for several units. Every threshold source is now a unit of its own.
+
+Trim at the bottom of the range
+   With 1/8 um units (Iu about 0.8 nA at tt) the rising thresholds of codes 0 to 7 were 6.4 to 17.5 nA at tt and 6.6 to 18.7 nA at fast_hot, against an energy at 4 mV of 4.6 to 5.7 nA over the corners. The search chose code 0 at every corner, and the trimmed threshold was 4.69 mV at tt, 5.40 mV at slow_cold and 4.30 mV at fast_hot. With 1/20 um units the thresholds at tt were 3.33 to 8.24 nA, which put the 4 mV energy at code 2, on the lower edge of the middle codes. With 1/25 um units (2.82 to 6.71 nA at tt) the search chose codes 3, 1 and 4 at tt, slow_cold and fast_hot, with 4.02, 3.96 and 4.00 mV.
+
+Falling threshold at the zero-input energy
+   With the 1/25 um units alone the 10 mV frame did not wake at slow_cold. The zero-input energy there is 1.49 nA, most of it the filter's 1 nA standing current, and the falling threshold (half of 3.19 nA at the trim conditions) lay just above it. ``det`` fell 272 us after the field went off, 22 us into the next bit. At fast_hot the zero-input energy in the frame is 7.7 nA, and ``det`` stayed high from the start. Four more units now feed ``x`` at every code and stand for the standing current, so the falling threshold is half the rising one in signal energy. With the offset and 1/30 um units the thresholds at tt were 3.41 to 6.68 nA, which put the 4 mV energy at code 2. With 1/33 um units the search chooses code 3 at tt, and the frame wakes at all three corners.
+
+Redrawn netlist in another device order
+   The comparator, ``gm_pair`` and ``lp_filter`` were redrawn with wires, and their netlists first listed the same devices in a new order. ``psr_idle`` at tt then gave -1.871 nA of zero-input energy instead of -1.799 nA, because that bench reaches its operating point through the transient fallback, whose path depends on the order of the matrix. The redrawn schematics keep the old device order, and the bench gives the same figures as before.
+
 Bias generator
 --------------
 

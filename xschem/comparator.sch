@@ -4,277 +4,703 @@ K {}
 V {}
 S {}
 E {}
-T {wire load estimate} 340 1440 0 0 0.2 0.2 {}
-T {wire load estimate} 40 1440 0 0 0.2 0.2 {}
-T {wire load estimate} 1540 1240 0 0 0.2 0.2 {}
-T {wire load estimate} 1240 1240 0 0 0.2 0.2 {}
-T {wire load estimate} 940 1240 0 0 0.2 0.2 {}
-T {wire load estimate} 640 1240 0 0 0.2 0.2 {}
-T {static trim inverters} 640 1040 0 0 0.2 0.2 {}
-T {6 nA into the pull-down reference} 40 1040 0 0 0.2 0.2 {}
-T {6 nA starve of each pull-down} 940 640 0 0 0.2 0.2 {}
-T {three current-starved inverters, no crossbar current as x moves slowly} 340 640 0 0 0.2 0.2 {}
-T {6 nA starve of each pull-up} 40 640 0 0 0.2 0.2 {}
-T {hysteresis switch} 1540 440 0 0 0.2 0.2 {}
-T {half B doubles the threshold while det is low, so falling is half of rising} 1240 240 0 0 0.2 0.2 {}
-T {code switch} 340 240 0 0 0.2 0.2 {}
-T {half A, trim bit 2} 40 240 0 0 0.2 0.2 {}
-T {half A, trim bit 1} 1540 40 0 0 0.2 0.2 {}
-T {half A, trim bit 0} 1240 40 0 0 0.2 0.2 {}
-T {rising threshold half A, base of four units} 940 40 0 0 0.2 0.2 {}
-T {6 nA reference, eight units of 0.75 nA} 640 40 0 0 0.2 0.2 {}
-T {energy mirror, long against leakage at fast_hot} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MEN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 1 {name=MEN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=e}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=e}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vssa}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MEO l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 400 0 0 {name=MEO l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=x}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=e}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=vssa}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MR l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MR l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 620 30 0 0 {name=l9 lab=ib_cmp}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=ib_cmp}
-C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=vdda}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MA4 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=MA4A l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MA4B l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=MA4C l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MA4D l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=MA1 l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MA2A l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 0 0 0 {name=MA2B l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=MA3A l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 0 0 0 {name=MA3B l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=MA3C l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MA3D l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 120 0 0 {name=MSA1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 920 30 0 0 {name=l13 lab=x}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ib_cmp}
-C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=vdda}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MA1 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 120 0 0 {name=MSA2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1220 30 0 0 {name=l17 lab=a1}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=ib_cmp}
-C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=vdda}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MA2 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 120 0 0 {name=MSA3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=a2}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=ib_cmp}
-C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=vdda}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MA3 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 0 0 0 {name=MB4A l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 0 0 0 {name=MB4B l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 0 0 0 {name=MB4C l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MB4D l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 0 0 0 {name=MB1 l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 0 0 0 {name=MB2A l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3420 0 0 0 {name=MB2B l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3560 0 0 0 {name=MB3A l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 0 0 0 {name=MB3B l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 0 0 0 {name=MB3C l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3980 0 0 0 {name=MB3D l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 120 0 0 {name=MSB1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 230 0 0 {name=l25 lab=a3}
-C {lab_pin.sym} -20 200 0 0 {name=l26 lab=ib_cmp}
-C {lab_pin.sym} 20 170 0 0 {name=l27 lab=vdda}
-C {lab_pin.sym} 20 200 0 0 {name=l28 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MSA1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 120 0 0 {name=MSB2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 320 230 0 0 {name=l29 lab=x}
-C {lab_pin.sym} 280 200 0 0 {name=l30 lab=trim0_n}
-C {lab_pin.sym} 320 170 0 0 {name=l31 lab=a1}
-C {lab_pin.sym} 320 200 0 0 {name=l32 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MSA2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 3560 120 0 0 {name=MSB3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 620 230 0 0 {name=l33 lab=x}
-C {lab_pin.sym} 580 200 0 0 {name=l34 lab=trim1_n}
-C {lab_pin.sym} 620 170 0 0 {name=l35 lab=a2}
-C {lab_pin.sym} 620 200 0 0 {name=l36 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MSA3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 250 0 0 {name=MH l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 920 230 0 0 {name=l37 lab=x}
-C {lab_pin.sym} 880 200 0 0 {name=l38 lab=trim2_n}
-C {lab_pin.sym} 920 170 0 0 {name=l39 lab=a3}
-C {lab_pin.sym} 920 200 0 0 {name=l40 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MB4 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 4120 0 0 0 {name=MSP1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1220 230 0 0 {name=l41 lab=y}
-C {lab_pin.sym} 1180 200 0 0 {name=l42 lab=ib_cmp}
-C {lab_pin.sym} 1220 170 0 0 {name=l43 lab=vdda}
-C {lab_pin.sym} 1220 200 0 0 {name=l44 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MB1 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 4120 120 0 0 {name=MIP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1520 230 0 0 {name=l45 lab=b1}
-C {lab_pin.sym} 1480 200 0 0 {name=l46 lab=ib_cmp}
-C {lab_pin.sym} 1520 170 0 0 {name=l47 lab=vdda}
-C {lab_pin.sym} 1520 200 0 0 {name=l48 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MB2 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 4120 240 0 0 {name=MIN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 430 0 0 {name=l49 lab=b2}
-C {lab_pin.sym} -20 400 0 0 {name=l50 lab=ib_cmp}
-C {lab_pin.sym} 20 370 0 0 {name=l51 lab=vdda}
-C {lab_pin.sym} 20 400 0 0 {name=l52 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MB3 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 4120 360 0 0 {name=MSN1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 320 430 0 0 {name=l53 lab=b3}
-C {lab_pin.sym} 280 400 0 0 {name=l54 lab=ib_cmp}
-C {lab_pin.sym} 320 370 0 0 {name=l55 lab=vdda}
-C {lab_pin.sym} 320 400 0 0 {name=l56 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MSB1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 4260 0 0 0 {name=MSP2 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 620 430 0 0 {name=l57 lab=y}
-C {lab_pin.sym} 580 400 0 0 {name=l58 lab=trim0_n}
-C {lab_pin.sym} 620 370 0 0 {name=l59 lab=b1}
-C {lab_pin.sym} 620 400 0 0 {name=l60 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MSB2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 4260 120 0 0 {name=MIP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 920 430 0 0 {name=l61 lab=y}
-C {lab_pin.sym} 880 400 0 0 {name=l62 lab=trim1_n}
-C {lab_pin.sym} 920 370 0 0 {name=l63 lab=b2}
-C {lab_pin.sym} 920 400 0 0 {name=l64 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MSB3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 4260 240 0 0 {name=MIN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1220 430 0 0 {name=l65 lab=y}
-C {lab_pin.sym} 1180 400 0 0 {name=l66 lab=trim2_n}
-C {lab_pin.sym} 1220 370 0 0 {name=l67 lab=b3}
-C {lab_pin.sym} 1220 400 0 0 {name=l68 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MH l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 4260 360 0 0 {name=MSN2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1520 430 0 0 {name=l69 lab=x}
-C {lab_pin.sym} 1480 400 0 0 {name=l70 lab=det}
-C {lab_pin.sym} 1520 370 0 0 {name=l71 lab=y}
-C {lab_pin.sym} 1520 400 0 0 {name=l72 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MSP1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=MSP3 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 630 0 0 {name=l73 lab=sp1}
-C {lab_pin.sym} -20 600 0 0 {name=l74 lab=ib_cmp}
-C {lab_pin.sym} 20 570 0 0 {name=l75 lab=vdda}
-C {lab_pin.sym} 20 600 0 0 {name=l76 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MIP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 120 0 0 {name=MIP3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 320 630 0 0 {name=l77 lab=stage1}
-C {lab_pin.sym} 280 600 0 0 {name=l78 lab=x}
-C {lab_pin.sym} 320 570 0 0 {name=l79 lab=sp1}
-C {lab_pin.sym} 320 600 0 0 {name=l80 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MIN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 240 0 0 {name=MIN3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 620 570 0 0 {name=l81 lab=stage1}
-C {lab_pin.sym} 580 600 0 0 {name=l82 lab=x}
-C {lab_pin.sym} 620 630 0 0 {name=l83 lab=sn1}
-C {lab_pin.sym} 620 600 0 0 {name=l84 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MSN1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 360 0 0 {name=MSN3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 920 570 0 0 {name=l85 lab=sn1}
-C {lab_pin.sym} 880 600 0 0 {name=l86 lab=nb}
-C {lab_pin.sym} 920 630 0 0 {name=l87 lab=vssa}
-C {lab_pin.sym} 920 600 0 0 {name=l88 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MSP2 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 4570 0 0 0 {name=MNR l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1220 630 0 0 {name=l89 lab=sp2}
-C {lab_pin.sym} 1180 600 0 0 {name=l90 lab=ib_cmp}
-C {lab_pin.sym} 1220 570 0 0 {name=l91 lab=vdda}
-C {lab_pin.sym} 1220 600 0 0 {name=l92 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MIP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 4570 360 0 0 {name=MNB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1520 630 0 0 {name=l93 lab=stage2}
-C {lab_pin.sym} 1480 600 0 0 {name=l94 lab=stage1}
-C {lab_pin.sym} 1520 570 0 0 {name=l95 lab=sp2}
-C {lab_pin.sym} 1520 600 0 0 {name=l96 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MIN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 760 0 0 {name=MT0P l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 770 0 0 {name=l97 lab=stage2}
-C {lab_pin.sym} -20 800 0 0 {name=l98 lab=stage1}
-C {lab_pin.sym} 20 830 0 0 {name=l99 lab=sn2}
-C {lab_pin.sym} 20 800 0 0 {name=l100 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MSN2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 880 0 0 {name=MT0N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 320 770 0 0 {name=l101 lab=sn2}
-C {lab_pin.sym} 280 800 0 0 {name=l102 lab=nb}
-C {lab_pin.sym} 320 830 0 0 {name=l103 lab=vssa}
-C {lab_pin.sym} 320 800 0 0 {name=l104 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MSP3 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 760 0 0 {name=MT1P l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 620 830 0 0 {name=l105 lab=sp3}
-C {lab_pin.sym} 580 800 0 0 {name=l106 lab=ib_cmp}
-C {lab_pin.sym} 620 770 0 0 {name=l107 lab=vdda}
-C {lab_pin.sym} 620 800 0 0 {name=l108 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=MIP3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 880 0 0 {name=MT1N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 920 830 0 0 {name=l109 lab=det}
-C {lab_pin.sym} 880 800 0 0 {name=l110 lab=stage2}
-C {lab_pin.sym} 920 770 0 0 {name=l111 lab=sp3}
-C {lab_pin.sym} 920 800 0 0 {name=l112 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MIN3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 760 0 0 {name=MT2P l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1220 770 0 0 {name=l113 lab=det}
-C {lab_pin.sym} 1180 800 0 0 {name=l114 lab=stage2}
-C {lab_pin.sym} 1220 830 0 0 {name=l115 lab=sn3}
-C {lab_pin.sym} 1220 800 0 0 {name=l116 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MSN3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 880 0 0 {name=MT2N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1520 770 0 0 {name=l117 lab=sn3}
-C {lab_pin.sym} 1480 800 0 0 {name=l118 lab=nb}
-C {lab_pin.sym} 1520 830 0 0 {name=l119 lab=vssa}
-C {lab_pin.sym} 1520 800 0 0 {name=l120 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MNR l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 1030 0 0 {name=l121 lab=nb}
-C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=ib_cmp}
-C {lab_pin.sym} 20 970 0 0 {name=l123 lab=vdda}
-C {lab_pin.sym} 20 1000 0 0 {name=l124 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MNB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 320 970 0 0 {name=l125 lab=nb}
-C {lab_pin.sym} 280 1000 0 0 {name=l126 lab=nb}
-C {lab_pin.sym} 320 1030 0 0 {name=l127 lab=vssa}
-C {lab_pin.sym} 320 1000 0 0 {name=l128 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MT0P l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 620 1030 0 0 {name=l129 lab=trim0_n}
-C {lab_pin.sym} 580 1000 0 0 {name=l130 lab=trim0}
-C {lab_pin.sym} 620 970 0 0 {name=l131 lab=vdda}
-C {lab_pin.sym} 620 1000 0 0 {name=l132 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MT0N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 920 970 0 0 {name=l133 lab=trim0_n}
-C {lab_pin.sym} 880 1000 0 0 {name=l134 lab=trim0}
-C {lab_pin.sym} 920 1030 0 0 {name=l135 lab=vssa}
-C {lab_pin.sym} 920 1000 0 0 {name=l136 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MT1P l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1220 1030 0 0 {name=l137 lab=trim1_n}
-C {lab_pin.sym} 1180 1000 0 0 {name=l138 lab=trim1}
-C {lab_pin.sym} 1220 970 0 0 {name=l139 lab=vdda}
-C {lab_pin.sym} 1220 1000 0 0 {name=l140 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MT1N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1520 970 0 0 {name=l141 lab=trim1_n}
-C {lab_pin.sym} 1480 1000 0 0 {name=l142 lab=trim1}
-C {lab_pin.sym} 1520 1030 0 0 {name=l143 lab=vssa}
-C {lab_pin.sym} 1520 1000 0 0 {name=l144 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MT2P l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 1230 0 0 {name=l145 lab=trim2_n}
-C {lab_pin.sym} -20 1200 0 0 {name=l146 lab=trim2}
-C {lab_pin.sym} 20 1170 0 0 {name=l147 lab=vdda}
-C {lab_pin.sym} 20 1200 0 0 {name=l148 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MT2N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 320 1170 0 0 {name=l149 lab=trim2_n}
-C {lab_pin.sym} 280 1200 0 0 {name=l150 lab=trim2}
-C {lab_pin.sym} 320 1230 0 0 {name=l151 lab=vssa}
-C {lab_pin.sym} 320 1200 0 0 {name=l152 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 0 {name=l153 lab=x}
-C {lab_pin.sym} 600 1230 0 0 {name=l154 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 900 1200 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 1170 0 0 {name=l155 lab=y}
-C {lab_pin.sym} 900 1230 0 0 {name=l156 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 0 {name=l157 lab=ib_cmp}
-C {lab_pin.sym} 1200 1230 0 0 {name=l158 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1500 1200 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 1170 0 0 {name=l159 lab=det}
-C {lab_pin.sym} 1500 1230 0 0 {name=l160 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 0 {name=l161 lab=stage1}
-C {lab_pin.sym} 0 1430 0 0 {name=l162 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 300 1400 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 300 1370 0 0 {name=l163 lab=stage2}
-C {lab_pin.sym} 300 1430 0 0 {name=l164 lab=vssa}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -200 20 0 0 {name=p2 lab=vssa}
-C {ipin.sym} -200 40 0 0 {name=p3 lab=e}
-C {ipin.sym} -200 60 0 0 {name=p4 lab=trim2}
-C {ipin.sym} -200 80 0 0 {name=p5 lab=trim1}
-C {ipin.sym} -200 100 0 0 {name=p6 lab=trim0}
-C {opin.sym} -200 120 0 0 {name=p7 lab=det}
-C {ipin.sym} -200 140 0 0 {name=p8 lab=ib_cmp}
+C {sg13g2_pr/cap_cpara.sym} 2540 290 2 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4030 250 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 100 -50 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4470 570 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4200 210 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4340 210 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MOA l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MOB l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 0 0 0 {name=MOC l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 0 0 0 {name=MOD l=33u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=33u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+N 220 -30 220 -60 {}
+N 220 -60 220 -200 {}
+N 220 0 250 0 {}
+N 250 0 250 -60 {}
+N 250 -60 220 -60 {}
+N 180 0 160 0 {}
+N 160 -100 160 0 {}
+N 160 0 160 60 {}
+N 160 60 220 60 {}
+N 220 60 220 30 {}
+N 100 -100 100 -80 {}
+C {lab_pin.sym} 100 -20 0 0 {name=l1 lab=vssa}
+T {MR: 8/8 diode for the 6 nA reference} -100 -180 0 0 0.2 0.2 {}
+T {from bias_gen, ib_cmp 0.95 V (tt)} -100 -162 0 0 0.2 0.2 {}
+N 360 -30 360 -60 {}
+N 360 -60 360 -200 {}
+N 360 0 390 0 {}
+N 390 0 390 -60 {}
+N 390 -60 360 -60 {}
+N 320 0 300 0 {}
+N 300 0 300 -100 {}
+N 360 30 360 60 {}
+N 500 -30 500 -60 {}
+N 500 -60 500 -200 {}
+N 500 0 530 0 {}
+N 530 0 530 -60 {}
+N 530 -60 500 -60 {}
+N 460 0 440 0 {}
+N 440 0 440 -100 {}
+N 500 30 500 60 {}
+N 640 -30 640 -60 {}
+N 640 -60 640 -200 {}
+N 640 0 670 0 {}
+N 670 0 670 -60 {}
+N 670 -60 640 -60 {}
+N 600 0 580 0 {}
+N 580 0 580 -100 {}
+N 640 30 640 60 {}
+N 780 -30 780 -60 {}
+N 780 -60 780 -200 {}
+N 780 0 810 0 {}
+N 810 0 810 -60 {}
+N 810 -60 780 -60 {}
+N 740 0 720 0 {}
+N 720 0 720 -100 {}
+N 780 30 780 60 {}
+N 360 60 780 60 {}
+N 360 60 360 320 {}
+N 920 -30 920 -60 {}
+N 920 -60 920 -200 {}
+N 920 0 950 0 {}
+N 950 0 950 -60 {}
+N 950 -60 920 -60 {}
+N 880 0 860 0 {}
+N 860 0 860 -100 {}
+N 920 30 920 60 {}
+N 1060 -30 1060 -60 {}
+N 1060 -60 1060 -200 {}
+N 1060 0 1090 0 {}
+N 1090 0 1090 -60 {}
+N 1090 -60 1060 -60 {}
+N 1020 0 1000 0 {}
+N 1000 0 1000 -100 {}
+N 1060 30 1060 60 {}
+N 1200 -30 1200 -60 {}
+N 1200 -60 1200 -200 {}
+N 1200 0 1230 0 {}
+N 1230 0 1230 -60 {}
+N 1230 -60 1200 -60 {}
+N 1160 0 1140 0 {}
+N 1140 0 1140 -100 {}
+N 1200 30 1200 60 {}
+N 1340 -30 1340 -60 {}
+N 1340 -60 1340 -200 {}
+N 1340 0 1370 0 {}
+N 1370 0 1370 -60 {}
+N 1370 -60 1340 -60 {}
+N 1300 0 1280 0 {}
+N 1280 0 1280 -100 {}
+N 1340 30 1340 60 {}
+N 920 60 1340 60 {}
+N 920 60 920 320 {}
+N 1480 -30 1480 -60 {}
+N 1480 -60 1480 -200 {}
+N 1480 0 1510 0 {}
+N 1510 0 1510 -60 {}
+N 1510 -60 1480 -60 {}
+N 1440 0 1420 0 {}
+N 1420 0 1420 -100 {}
+N 1480 30 1480 60 {}
+N 1480 60 1480 90 {}
+N 1480 150 1480 320 {}
+N 1480 120 1510 120 {}
+C {lab_pin.sym} 1510 120 0 0 {name=l2 lab=vdda}
+N 1620 -30 1620 -60 {}
+N 1620 -60 1620 -200 {}
+N 1620 0 1650 0 {}
+N 1650 0 1650 -60 {}
+N 1650 -60 1620 -60 {}
+N 1580 0 1560 0 {}
+N 1560 0 1560 -100 {}
+N 1620 30 1620 60 {}
+N 1760 -30 1760 -60 {}
+N 1760 -60 1760 -200 {}
+N 1760 0 1790 0 {}
+N 1790 0 1790 -60 {}
+N 1790 -60 1760 -60 {}
+N 1720 0 1700 0 {}
+N 1700 0 1700 -100 {}
+N 1760 30 1760 60 {}
+N 1620 60 1760 60 {}
+N 1620 60 1620 90 {}
+N 1620 150 1620 320 {}
+N 1620 120 1650 120 {}
+C {lab_pin.sym} 1650 120 0 0 {name=l3 lab=vdda}
+N 1900 -30 1900 -60 {}
+N 1900 -60 1900 -200 {}
+N 1900 0 1930 0 {}
+N 1930 0 1930 -60 {}
+N 1930 -60 1900 -60 {}
+N 1860 0 1840 0 {}
+N 1840 0 1840 -100 {}
+N 1900 30 1900 60 {}
+N 2040 -30 2040 -60 {}
+N 2040 -60 2040 -200 {}
+N 2040 0 2070 0 {}
+N 2070 0 2070 -60 {}
+N 2070 -60 2040 -60 {}
+N 2000 0 1980 0 {}
+N 1980 0 1980 -100 {}
+N 2040 30 2040 60 {}
+N 2180 -30 2180 -60 {}
+N 2180 -60 2180 -200 {}
+N 2180 0 2210 0 {}
+N 2210 0 2210 -60 {}
+N 2210 -60 2180 -60 {}
+N 2140 0 2120 0 {}
+N 2120 0 2120 -100 {}
+N 2180 30 2180 60 {}
+N 2320 -30 2320 -60 {}
+N 2320 -60 2320 -200 {}
+N 2320 0 2350 0 {}
+N 2350 0 2350 -60 {}
+N 2350 -60 2320 -60 {}
+N 2280 0 2260 0 {}
+N 2260 0 2260 -100 {}
+N 2320 30 2320 60 {}
+N 1900 60 2320 60 {}
+N 1900 60 1900 90 {}
+N 1900 150 1900 320 {}
+N 1900 120 1930 120 {}
+C {lab_pin.sym} 1930 120 0 0 {name=l4 lab=vdda}
+T {MA4A-D, MA1, MA2A-B, MA3A-D: 1/33 um units, Iu 0.21 nA (tt), four on x and 1, 2, 4} 300 -330 0 0 0.2 0.2 {}
+T {more through the trim switches. L 33 um puts E(4 mV) at code 3 at tt} 300 -312 0 0 0.2 0.2 {}
+T {Every unit is its own instance, so each one takes its own mismatch draw} 300 -294 0 0 0.2 0.2 {}
+T {MSA1-MSA3: 0.5/0.5 switches, on for a trim bit at 1} 300 -268 0 0 0.2 0.2 {}
+T {MOA-MOD: 4 more units always on x, about the 1 nA standing current of the filter,} 300 -250 0 0 0.2 0.2 {}
+T {so the falling threshold is half the rising one in signal energy and clears the zero-input energy} 300 -232 0 0 0.2 0.2 {}
+N 2460 280 2460 320 {}
+N 2460 250 2490 250 {}
+C {lab_pin.sym} 2490 250 0 0 {name=l5 lab=vdda}
+N 2600 -30 2600 -60 {}
+N 2600 -60 2600 -200 {}
+N 2600 0 2630 0 {}
+N 2630 0 2630 -60 {}
+N 2630 -60 2600 -60 {}
+N 2560 0 2540 0 {}
+N 2540 0 2540 -100 {}
+N 2600 30 2600 60 {}
+N 2740 -30 2740 -60 {}
+N 2740 -60 2740 -200 {}
+N 2740 0 2770 0 {}
+N 2770 0 2770 -60 {}
+N 2770 -60 2740 -60 {}
+N 2700 0 2680 0 {}
+N 2680 0 2680 -100 {}
+N 2740 30 2740 60 {}
+N 2880 -30 2880 -60 {}
+N 2880 -60 2880 -200 {}
+N 2880 0 2910 0 {}
+N 2910 0 2910 -60 {}
+N 2910 -60 2880 -60 {}
+N 2840 0 2820 0 {}
+N 2820 0 2820 -100 {}
+N 2880 30 2880 60 {}
+N 3020 -30 3020 -60 {}
+N 3020 -60 3020 -200 {}
+N 3020 0 3050 0 {}
+N 3050 0 3050 -60 {}
+N 3050 -60 3020 -60 {}
+N 2980 0 2960 0 {}
+N 2960 0 2960 -100 {}
+N 3020 30 3020 60 {}
+N 2600 60 3020 60 {}
+N 2600 60 2600 220 {}
+N 3160 -30 3160 -60 {}
+N 3160 -60 3160 -200 {}
+N 3160 0 3190 0 {}
+N 3190 0 3190 -60 {}
+N 3190 -60 3160 -60 {}
+N 3120 0 3100 0 {}
+N 3100 0 3100 -100 {}
+N 3160 30 3160 60 {}
+N 3160 60 3160 90 {}
+N 3160 150 3160 220 {}
+N 3160 120 3190 120 {}
+C {lab_pin.sym} 3190 120 0 0 {name=l6 lab=vdda}
+N 3300 -30 3300 -60 {}
+N 3300 -60 3300 -200 {}
+N 3300 0 3330 0 {}
+N 3330 0 3330 -60 {}
+N 3330 -60 3300 -60 {}
+N 3260 0 3240 0 {}
+N 3240 0 3240 -100 {}
+N 3300 30 3300 60 {}
+N 3440 -30 3440 -60 {}
+N 3440 -60 3440 -200 {}
+N 3440 0 3470 0 {}
+N 3470 0 3470 -60 {}
+N 3470 -60 3440 -60 {}
+N 3400 0 3380 0 {}
+N 3380 0 3380 -100 {}
+N 3440 30 3440 60 {}
+N 3300 60 3440 60 {}
+N 3300 60 3300 90 {}
+N 3300 150 3300 220 {}
+N 3300 120 3330 120 {}
+C {lab_pin.sym} 3330 120 0 0 {name=l7 lab=vdda}
+N 3580 -30 3580 -60 {}
+N 3580 -60 3580 -200 {}
+N 3580 0 3610 0 {}
+N 3610 0 3610 -60 {}
+N 3610 -60 3580 -60 {}
+N 3540 0 3520 0 {}
+N 3520 0 3520 -100 {}
+N 3580 30 3580 60 {}
+N 3720 -30 3720 -60 {}
+N 3720 -60 3720 -200 {}
+N 3720 0 3750 0 {}
+N 3750 0 3750 -60 {}
+N 3750 -60 3720 -60 {}
+N 3680 0 3660 0 {}
+N 3660 0 3660 -100 {}
+N 3720 30 3720 60 {}
+N 3860 -30 3860 -60 {}
+N 3860 -60 3860 -200 {}
+N 3860 0 3890 0 {}
+N 3890 0 3890 -60 {}
+N 3890 -60 3860 -60 {}
+N 3820 0 3800 0 {}
+N 3800 0 3800 -100 {}
+N 3860 30 3860 60 {}
+N 4000 -30 4000 -60 {}
+N 4000 -60 4000 -200 {}
+N 4000 0 4030 0 {}
+N 4030 0 4030 -60 {}
+N 4030 -60 4000 -60 {}
+N 3960 0 3940 0 {}
+N 3940 0 3940 -100 {}
+N 4000 30 4000 60 {}
+N 3580 60 4000 60 {}
+N 3580 60 3580 90 {}
+N 3580 150 3580 220 {}
+N 3580 120 3610 120 {}
+C {lab_pin.sym} 3610 120 0 0 {name=l8 lab=vdda}
+T {MB4, MB1-MB3: half B, the same units on y, with their own switches} 2640 -330 0 0 0.2 0.2 {}
+T {MH 0.5/0.5 adds half B onto x while det is low, so the falling threshold} 2640 -312 0 0 0.2 0.2 {}
+T {is half the rising one} 2640 -294 0 0 0.2 0.2 {}
+N 2460 220 2600 220 {}
+N 2600 220 3160 220 {}
+N 3160 220 3300 220 {}
+N 3300 220 3580 220 {}
+N 3580 220 4030 220 {}
+C {lab_pin.sym} 4030 280 0 0 {name=l9 lab=vssa}
+N 1440 120 1420 120 {}
+N 1420 120 1420 620 {}
+N 1580 120 1560 120 {}
+N 1560 120 1560 640 {}
+N 1860 120 1840 120 {}
+N 1840 120 1840 660 {}
+N 3120 120 3100 120 {}
+N 3100 120 3100 620 {}
+N 3260 120 3240 120 {}
+N 3240 120 3240 640 {}
+N 3540 120 3520 120 {}
+N 3520 120 3520 660 {}
+N 360 370 360 320 {}
+N 180 370 180 340 {}
+N 100 340 180 340 {}
+N 180 340 250 340 {}
+N 250 340 250 400 {}
+N 220 400 250 400 {}
+N 250 400 320 400 {}
+N 180 430 180 450 {}
+N 180 450 180 480 {}
+N 180 400 150 400 {}
+N 150 400 150 450 {}
+N 150 450 180 450 {}
+C {lab_pin.sym} 180 480 0 0 {name=l10 lab=vssa}
+N 360 430 360 450 {}
+N 360 450 360 480 {}
+N 360 400 390 400 {}
+N 390 400 390 450 {}
+N 390 450 360 450 {}
+C {lab_pin.sym} 360 480 0 0 {name=l11 lab=vssa}
+T {MEN, MEO: 1/4, long against leakage at fast_hot} 80 520 0 0 0.2 0.2 {}
+T {e 0.08 V at rest, 0.19 V at 10 mV (tt)} 80 538 0 0 0.2 0.2 {}
+N 4140 -30 4140 -60 {}
+N 4140 -60 4140 -200 {}
+N 4140 0 4170 0 {}
+N 4170 0 4170 -60 {}
+N 4170 -60 4140 -60 {}
+N 4100 0 4080 0 {}
+N 4080 0 4080 -100 {}
+N 4140 30 4140 90 {}
+N 4140 120 4170 120 {}
+C {lab_pin.sym} 4170 120 0 0 {name=l12 lab=vdda}
+N 4140 240 4170 240 {}
+C {lab_pin.sym} 4170 240 0 0 {name=l13 lab=vssa}
+N 4100 120 4080 120 {}
+N 4080 120 4080 180 {}
+N 4080 180 4080 240 {}
+N 4080 240 4100 240 {}
+N 4140 150 4140 180 {}
+N 4140 180 4140 210 {}
+N 4140 270 4140 330 {}
+N 4100 360 4080 360 {}
+N 4080 360 4080 440 {}
+N 4140 390 4140 410 {}
+N 4140 410 4140 480 {}
+N 4140 360 4170 360 {}
+N 4170 360 4170 410 {}
+N 4170 410 4140 410 {}
+N 4140 180 4200 180 {}
+N 4200 180 4220 180 {}
+C {lab_pin.sym} 4200 240 0 0 {name=l14 lab=vssa}
+N 4280 -30 4280 -60 {}
+N 4280 -60 4280 -200 {}
+N 4280 0 4310 0 {}
+N 4310 0 4310 -60 {}
+N 4310 -60 4280 -60 {}
+N 4240 0 4220 0 {}
+N 4220 0 4220 -100 {}
+N 4280 30 4280 90 {}
+N 4280 120 4310 120 {}
+C {lab_pin.sym} 4310 120 0 0 {name=l15 lab=vdda}
+N 4280 240 4310 240 {}
+C {lab_pin.sym} 4310 240 0 0 {name=l16 lab=vssa}
+N 4240 120 4220 120 {}
+N 4220 120 4220 180 {}
+N 4220 180 4220 240 {}
+N 4220 240 4240 240 {}
+N 4280 150 4280 180 {}
+N 4280 180 4280 210 {}
+N 4280 270 4280 330 {}
+N 4240 360 4220 360 {}
+N 4220 360 4220 440 {}
+N 4280 390 4280 410 {}
+N 4280 410 4280 480 {}
+N 4280 360 4310 360 {}
+N 4310 360 4310 410 {}
+N 4310 410 4280 410 {}
+N 4280 180 4340 180 {}
+N 4340 180 4360 180 {}
+C {lab_pin.sym} 4340 240 0 0 {name=l17 lab=vssa}
+N 4420 -30 4420 -60 {}
+N 4420 -60 4420 -200 {}
+N 4420 0 4450 0 {}
+N 4450 0 4450 -60 {}
+N 4450 -60 4420 -60 {}
+N 4380 0 4360 0 {}
+N 4360 0 4360 -100 {}
+N 4420 30 4420 90 {}
+N 4420 120 4450 120 {}
+C {lab_pin.sym} 4450 120 0 0 {name=l18 lab=vdda}
+N 4420 240 4450 240 {}
+C {lab_pin.sym} 4450 240 0 0 {name=l19 lab=vssa}
+N 4380 120 4360 120 {}
+N 4360 120 4360 180 {}
+N 4360 180 4360 240 {}
+N 4360 240 4380 240 {}
+N 4420 150 4420 180 {}
+N 4420 180 4420 210 {}
+N 4420 270 4420 330 {}
+N 4380 360 4360 360 {}
+N 4360 360 4360 440 {}
+N 4420 390 4420 410 {}
+N 4420 410 4420 480 {}
+N 4420 360 4450 360 {}
+N 4450 360 4450 410 {}
+N 4450 410 4420 410 {}
+T {Current comparator with hysteresis: rising threshold Iu (12 + 2 code) from trim[2:0], falling threshold Iu (8 + code)} 60 -460 0 0 0.25 0.25 {}
+T {at rest (tt, code 3, e 1.8 nA): x and y 1.18 V, stage1 0 V, stage2 1.2 V, det 0 V; rising threshold 4.5 nA} 60 -420 0 0 0.25 0.25 {}
+T {MSP1-MSP3 8/8 and MSN1-MSN3 1/4: 6 nA starve of each stage, so no} 4060 600 0 0 0.2 0.2 {}
+T {crossbar current while x moves slowly} 4060 618 0 0 0.2 0.2 {}
+T {MIP, MIN: 0.5/0.5 inverters} 4060 644 0 0 0.2 0.2 {}
+N 360 320 920 320 {}
+N 920 320 1480 320 {}
+N 1480 320 1620 320 {}
+N 1620 320 1900 320 {}
+N 1900 320 2460 320 {}
+N 2460 320 4060 320 {}
+N 4060 320 4060 180 {}
+N 4060 180 4080 180 {}
+C {lab_pin.sym} 2540 260 0 0 {name=l20 lab=vssa}
+N 4420 180 4470 180 {}
+N 4470 140 4470 180 {}
+N 4470 180 4470 540 {}
+N 4470 540 2400 540 {}
+N 2400 540 2400 250 {}
+N 2400 250 2420 250 {}
+C {lab_pin.sym} 4470 600 0 0 {name=l21 lab=vssa}
+N 4590 -30 4590 -60 {}
+N 4590 -60 4590 -200 {}
+N 4590 0 4620 0 {}
+N 4620 0 4620 -60 {}
+N 4620 -60 4590 -60 {}
+N 4550 0 4530 0 {}
+N 4530 0 4530 -100 {}
+N 4590 30 4590 300 {}
+N 4590 300 4590 330 {}
+N 4590 300 4530 300 {}
+N 4530 300 4530 360 {}
+N 4550 360 4530 360 {}
+N 4530 360 4530 440 {}
+N 4590 390 4590 410 {}
+N 4590 410 4590 480 {}
+N 4590 360 4620 360 {}
+N 4620 360 4620 410 {}
+N 4620 410 4590 410 {}
+N 4080 440 4220 440 {}
+N 4220 440 4360 440 {}
+N 4360 440 4530 440 {}
+N 4140 480 4280 480 {}
+N 4280 480 4420 480 {}
+N 4420 480 4590 480 {}
+N 4590 480 4670 480 {}
+T {MNR 8/8, MNB 1/4: 6 nA into the} 4650 300 0 0 0.2 0.2 {}
+T {pull-down reference, nb 0.13 V (tt)} 4650 318 0 0 0.2 0.2 {}
+N 480 730 480 710 {}
+N 480 710 480 690 {}
+N 480 760 510 760 {}
+N 510 760 510 710 {}
+N 510 710 480 710 {}
+C {lab_pin.sym} 480 690 0 0 {name=l22 lab=vdda}
+N 480 910 480 930 {}
+N 480 930 480 950 {}
+N 480 880 510 880 {}
+N 510 880 510 930 {}
+N 510 930 480 930 {}
+C {lab_pin.sym} 480 950 0 0 {name=l23 lab=vssa}
+N 480 790 480 820 {}
+N 480 820 480 850 {}
+N 480 820 540 820 {}
+N 540 820 540 660 {}
+N 440 760 420 760 {}
+N 420 760 420 820 {}
+N 420 820 420 880 {}
+N 420 880 440 880 {}
+N 390 820 420 820 {}
+N 540 660 1840 660 {}
+N 1840 660 3520 660 {}
+N 300 730 300 710 {}
+N 300 710 300 690 {}
+N 300 760 330 760 {}
+N 330 760 330 710 {}
+N 330 710 300 710 {}
+C {lab_pin.sym} 300 690 0 0 {name=l24 lab=vdda}
+N 300 910 300 930 {}
+N 300 930 300 950 {}
+N 300 880 330 880 {}
+N 330 880 330 930 {}
+N 330 930 300 930 {}
+C {lab_pin.sym} 300 950 0 0 {name=l25 lab=vssa}
+N 300 790 300 820 {}
+N 300 820 300 850 {}
+N 300 820 360 820 {}
+N 360 820 360 640 {}
+N 260 760 240 760 {}
+N 240 760 240 820 {}
+N 240 820 240 880 {}
+N 240 880 260 880 {}
+N 210 820 240 820 {}
+N 360 640 1560 640 {}
+N 1560 640 3240 640 {}
+N 120 730 120 710 {}
+N 120 710 120 690 {}
+N 120 760 150 760 {}
+N 150 760 150 710 {}
+N 150 710 120 710 {}
+C {lab_pin.sym} 120 690 0 0 {name=l26 lab=vdda}
+N 120 910 120 930 {}
+N 120 930 120 950 {}
+N 120 880 150 880 {}
+N 150 880 150 930 {}
+N 150 930 120 930 {}
+C {lab_pin.sym} 120 950 0 0 {name=l27 lab=vssa}
+N 120 790 120 820 {}
+N 120 820 120 850 {}
+N 120 820 180 820 {}
+N 180 820 180 620 {}
+N 80 760 60 760 {}
+N 60 760 60 820 {}
+N 60 820 60 880 {}
+N 60 880 80 880 {}
+N 30 820 60 820 {}
+N 180 620 1420 620 {}
+N 1420 620 3100 620 {}
+T {MT0-MT2: static trim inverters, 0.5/0.5} 60 990 0 0 0.2 0.2 {}
+N 40 -200 100 -200 {}
+N 100 -200 220 -200 {}
+N 220 -200 360 -200 {}
+N 360 -200 500 -200 {}
+N 500 -200 640 -200 {}
+N 640 -200 780 -200 {}
+N 780 -200 920 -200 {}
+N 920 -200 1060 -200 {}
+N 1060 -200 1200 -200 {}
+N 1200 -200 1340 -200 {}
+N 1340 -200 1480 -200 {}
+N 1480 -200 1620 -200 {}
+N 1620 -200 1760 -200 {}
+N 1760 -200 1900 -200 {}
+N 1900 -200 2040 -200 {}
+N 2040 -200 2180 -200 {}
+N 2180 -200 2320 -200 {}
+N 2320 -200 2600 -200 {}
+N 2600 -200 2740 -200 {}
+N 2740 -200 2880 -200 {}
+N 2880 -200 3020 -200 {}
+N 3020 -200 3160 -200 {}
+N 3160 -200 3300 -200 {}
+N 3300 -200 3440 -200 {}
+N 3440 -200 3580 -200 {}
+N 3580 -200 3720 -200 {}
+N 3720 -200 3860 -200 {}
+N 3860 -200 4000 -200 {}
+N 4000 -200 4140 -200 {}
+N 4140 -200 4280 -200 {}
+N 4280 -200 4420 -200 {}
+N 4420 -200 4590 -200 {}
+N 40 -100 100 -100 {}
+N 100 -100 160 -100 {}
+N 160 -100 300 -100 {}
+N 300 -100 440 -100 {}
+N 440 -100 580 -100 {}
+N 580 -100 720 -100 {}
+N 720 -100 860 -100 {}
+N 860 -100 1000 -100 {}
+N 1000 -100 1140 -100 {}
+N 1140 -100 1280 -100 {}
+N 1280 -100 1420 -100 {}
+N 1420 -100 1560 -100 {}
+N 1560 -100 1700 -100 {}
+N 1700 -100 1840 -100 {}
+N 1840 -100 1980 -100 {}
+N 1980 -100 2120 -100 {}
+N 2120 -100 2260 -100 {}
+N 2260 -100 2540 -100 {}
+N 2540 -100 2680 -100 {}
+N 2680 -100 2820 -100 {}
+N 2820 -100 2960 -100 {}
+N 2960 -100 3100 -100 {}
+N 3100 -100 3240 -100 {}
+N 3240 -100 3380 -100 {}
+N 3380 -100 3520 -100 {}
+N 3520 -100 3660 -100 {}
+N 3660 -100 3800 -100 {}
+N 3800 -100 3940 -100 {}
+N 3940 -100 4080 -100 {}
+N 4080 -100 4220 -100 {}
+N 4220 -100 4360 -100 {}
+N 4360 -100 4530 -100 {}
+T {CW1-CW6: wire load estimates} 4060 670 0 0 0.2 0.2 {}
+C {iopin.sym} 40 -200 0 0 {name=p1 lab=vdda}
+C {iopin.sym} 4670 480 0 0 {name=p2 lab=vssa}
+C {ipin.sym} 100 340 0 0 {name=p3 lab=e}
+C {ipin.sym} 390 820 0 0 {name=p4 lab=trim2}
+C {ipin.sym} 210 820 0 0 {name=p5 lab=trim1}
+C {ipin.sym} 30 820 0 0 {name=p6 lab=trim0}
+C {opin.sym} 4470 140 0 0 {name=p7 lab=det}
+C {ipin.sym} 40 -100 0 0 {name=p8 lab=ib_cmp}

@@ -22,7 +22,7 @@ The energy detector is square-law by construction. A Vittoz translinear loop of 
 | rect_mirror | `xschem/rect_mirror.sch` | the rectifier's output devices, which copy each half of \|I1 − I2\| into the squarer's two inputs; drawn |
 | squarer | `xschem/squarer.sch` | translinear squarer-divider with its drive loops; drawn |
 | lp_filter | `xschem/lp_filter.sch` | cap_cmim mirror filter of about 2 pF, energy to the comparator and a copy on `iemon` |
-| comparator | `xschem/comparator.sch` | current comparator, rising threshold Iu·(8 + 2·code), falling threshold half of it, three current-starved output stages |
+| comparator | `xschem/comparator.sch` | current comparator, rising threshold Iu·(8 + 2·code) and falling threshold half of it, both above an offset of 4·Iu for the filter's standing current, three current-starved output stages |
 | correlator | `rtl/correlator.sv` | 2-flop synchronizers, taps at 0, 8, 16, 25, 33, 41, 49 and 57 samples, `code[7]` sent first, `wake` held until `wake_clr` |
 
 `spice/rubberwake_afe.spice` joins the seven cells, and `spice/rubberwake.spice` adds the standard-cell buffer on `det` and the correlator, which runs inside ngspice through `d_cosim` with Icarus (`spice/correlator_cosim.spice`).
@@ -84,7 +84,15 @@ The project's own rows are below. The rectifier rows run `benches/rectifier_dr4.
 | psr_energy_settled: energy drift before the window | at most 1 % | 0.55 % | 0.78 % | 0.67 % | met |
 | psr_idle_settled: zero-input energy drift before the ripple | at most 0.1 nA | 0.003 nA | 0.28 nA | 0 nA | unmet at slow_cold, pending |
 
-The latency is negative because the correlator matches as soon as the last bit has been sampled near its centre. The trim search chose code 0 at every corner, the bottom of the range, with rising thresholds of 4.69 mV at tt, 5.40 mV at slow_cold and 4.30 mV at fast_hot, so the slow_cold threshold lies outside the 3.5 to 4.8 mV window (`trim_centre` in `signoff/pending`). At fast_hot the squarer's idle output holds the zero-input energy at the falling threshold, so `det` stays high and nothing wakes. Both configurations' planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, `bias_no_startup` (no start-up device) fails `startup` at slow_cold, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer.
+The latency is negative because the correlator matches as soon as the last bit has been sampled near its centre. In that run the trim search chose code 0 at every corner, the bottom of the range, with rising thresholds of 4.69 mV at tt, 5.40 mV at slow_cold and 4.30 mV at fast_hot, and at fast_hot the squarer's idle output held the zero-input energy at the falling threshold, so nothing woke. Both configurations' planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, `bias_no_startup` (no start-up device) fails `startup` at slow_cold, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer.
+
+The squarer's idle output and the comparator's threshold units were changed after that run. The comparator now has 1/33 um units and an offset of four units, and `signoff sim` of the wake rows on the extracted core gives the figures below.
+
+| corner | trim code | rising threshold | wake_10mv latency | wakes at 3 mV |
+|---|---|---|---|---|
+| tt | 3 | 4.01 mV | −4.3 us | 0 |
+| slow_cold | 1 | 4.08 mV | 26.3 us | 0 |
+| fast_hot | 5 | 4.08 mV | 87.3 us | 0 |
 
 ## Tools
 
