@@ -91,8 +91,8 @@ Cases of the second review
    * - 3
      - The rectifier loop measured at zero input says nothing about the loop that carries the signal.
      - moderate
-     - Fixed in the bench: the loop gain is taken with I1 - I2 held at +-1, +-5 and +-40 nA. The worst figure, 42 degrees, is below the limit and is open.
-     - ``stability`` (``pm_rect_deg``), pending
+     - Fixed in the bench: the loop gain is taken with I1 - I2 held at +-1, +-5 and +-40 nA. With two-unit sense copies and two-unit diodes on ``gn`` and ``gp`` the worst figure is 47.9 degrees, at +5 nA at fast_hot.
+     - ``stability`` (``pm_rect_deg``)
    * - 4
      - A one-cycle clear strobe from the PMIC falls between correlator clock edges.
      - moderate
@@ -129,12 +129,12 @@ Findings of the review of the revised plan
    * - DR-13
      - Large output mirrors put slow diode nodes after the rectifier, which keep the mean but lose the mean square.
      - moderate
-     - The rectifier is judged by the mean of ``iin`` times ``iin2`` through its mirrors into the squarer, against the ideal. The mirror units were made small to keep the 4 mV signal, so no gate-line buffer is used.
+     - The rectifier is judged by the mean of ``iin`` times ``iin2`` through its mirrors into the squarer, against the ideal. The mirror units were made small to keep the 4 mV signal, and no gate-line buffer is used, because source followers on the gate lines cut the 4 mV mean square at slow_cold to 0.21 to 0.36 of the ideal (``doc/failures.rst``).
      - ``rectifier_ms_4mv`` and ``rectifier_ms_10mv`` at every corner and at 0 and 70 C, 1.08 and 1.32 V
    * - DR-14
      - The loops were measured only up to 40 nA, while strong fields drive 150 to 300 nA.
      - moderate
-     - The squarer's drive loops are compensated up to 100 nA, and the rectifier loop is measured up to the largest current that reaches it. The rectifier's sourcing half stops near 60 nA, but its sinking half is bounded only at 127 to 188 nA, above the 100 nA where the squarer's loops are shown, so the clamp is open.
+     - The squarer's drive loops are compensated up to 100 nA, and the rectifier loop is measured up to the largest current that reaches it. The rectifier's sourcing half stops near 60 nA, but its sinking half is bounded only at 139 to 190 nA, above the 100 nA where the squarer's loops are shown, so the clamp is open.
      - ``stability`` (``pm_rect_deg`` at +-1, +-5, +-40, +-55, +300 and -50 nA, ``pm_square_deg`` up to 100 nA); open as ``rectifier_clamp`` and ``strong_field_frames``
    * - DR-15
      - The energy over the threshold follows the master current to the power -0.65, so an error in the PMIC's 50 nA moves the threshold untrimmed.

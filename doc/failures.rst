@@ -87,6 +87,27 @@ Limiter on the shared pMOS source
 Idle energy at fast_hot from the squarer
    With both inputs open, the squarer gave 3.3 nA at fast_hot, so the zero-input energy into the comparator (4.7 nA) sat at the falling threshold of code 0, ``det`` stayed high through the off bits and the 10 mV frame did not wake there. The s34 driver MS (thin oxide, 1/1) rests with its gate at ground and leaks 3.3 nA, and M3 cannot supply it with iin2 starved, so all of it flows through M4 into ``iout``. A 1/4 driver still leaked 2.0 nA and a 0.3/4 one 1.2 nA. Two and three stacked 1/1 drivers left 1.6 nA and 1.1 nA. A thick-oxide 2/1 driver behind the 0.3/48 follower idled at 15 pA, but at slow_cold it needed g3 near 0.57 V, iin2 clipped at the 1.08 V rail and the law fell to 0.41 of the ideal at 10 nA. MS is now a thick-oxide 6/0.5 device behind a 4/0.5 follower, which idles at 0.16 nA at fast_hot and keeps the law error at 3.4% at slow_cold (squarer bench, extracted).
 
+Followers on the steering gate lines
+   The gate lines ``gp`` and ``gn`` were driven through source followers biased with 40 nA from ``ib_servo`` and ``ib_rect``, and MDP and MDN took their gates from the driven lines, so that larger output units would not load the steering nodes. Each follower sets its line one gate-source voltage away from the steering node, so at slow_cold the sunk-side node had to rise to about 0.85 V of the 1.08 V rail before ``gn`` reached the 0.5 V that the thick-oxide units need there, and the node still carried 60 to 150 fF of drain junctions and follower gate. With the 3 um2 and 12 um2 units the 4 mV mean square at ss, 0 C and 1.08 V (schematic mirror) fell from 0.61 to 0.36 with 4/1 um followers and to 0.21 with 1/0.5 um followers. With the two-unit sense copies described below it was 0.23, and at tt the loop had no gain at +1 nA. The lines are not buffered, and the output units stay at 3 um2 and 12 um2.
+
+Wider sense device
+   MA of 2/2 um raised the 4 mV mean square at ss, 0 C and 1.08 V (schematic mirror) from 0.61 to 0.77, but cut the loop's margin at tt from 43.9 to 42.1 degrees. With the two-unit sense copies, MA of 2/2 um and of 1/5 um left the loop without gain at +300 nA at slow_cold, and the 2/2 um device also at several offsets at fast_hot. MA stays 1/10 um.
+
+Limiter of sixteen units
+   Sixteen limiter units under MA lifted the 4 mV mean square at ss, 0 C and 1.08 V to 1.01, but the margin at tt fell to 34 degrees, with or without the two-unit copies. The limiter sits in triode at rest and degenerates MA, so it sets part of the loop gain. Eight units are kept.
+
+Sunk-half diode of three units
+   Three diode units on ``gn`` (gain 2/3 into MB1 and MB2) gave 51 to 56 degrees, but the 4 mV mean square at ss, 0 C and 1.08 V (extracted mirror) fell from 0.70 to 0.66, and at slow_cold the loop had no gain left at +300 nA (0.97 at 1 Hz), so the loop bench stopped without a figure. A limiter of nine units or a third unit of 12/2 um did not restore it. Two units are used.
+
+Five threshold units on gp
+   Five MTHP units narrowed the dead band and gave 0.92 at ss, 0 C and 1.08 V, but at fast_hot, 70 C and 1.32 V the sourced threshold rose above the sunk one, both halves conducted and the output at zero input was 4.4 nA.
+
+Cascoded threshold units on gp
+   A 10/0.5 um cascode with its gate on ``i2`` held the drains of the ``gp`` threshold units near 0.1 V, so that their current no longer followed the supply. Six units gave 0.68 at ss, 0 C and 1.08 V (extracted mirror), no better than four uncascoded units, because at slow_cold the units then sat at the edge of triode. Six and a half units gave 0.77 there, but 1.32 nA at zero input at fast_hot, 70 C and 1.32 V, since the dead band also narrows with process and temperature.
+
+Slow steering gate lines
+   The 4 mV mean square fell to 0.29 of the ideal at slow_cold, 0 C and 1.08 V, because ``gn`` must swing to about 0.5 V there across four 12 um2 thick-oxide gates, and only MA's current above the 40 nA threshold charged it. The loop's margin (43 degrees at tt) was set by the poles of ``gp`` and ``gn`` at 1 to 5 nA. Each sense copy is now two units, against thresholds of seven units on ``gn`` and four on ``gp``, and each half's diode is two units. The lines charge twice as fast and each diode's pole is twice as high, while the gain from MA's current to each half's output stays two. The servo copy MPV is 0.5/7.5 um, so ``gp`` carries less gate area, and RZ is 3.7 Mohm. The margin is 47.9 degrees or more at every corner, the 4 mV mean square is 0.69 to 0.98 of the ideal and the 10 mV one 0.75 to 1.00 (extracted mirror). Both rows still miss at 1.08 V, because the four ``gp`` threshold units sink less with less voltage across them, which widens the dead band, while at 1.32 V the band is already as narrow as the output at zero input at fast_hot allows (0.77 nA). The faster crossing also lowered the spread of the 10 mV energy over mismatch from 0.106 to 0.079 on the first 10 samples, and to 0.096 on 30.
+
 Squarer
 -------
 

@@ -14,11 +14,11 @@ T {I2 onto the i1 node} 460 70 0 0 0.16 0.16 {}
 T {matched to MI2D} 460 88 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 740 200 0 0 {name=CA model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 T {0.1 pF, dominant pole} 680 70 0 0 0.16 0.16 {}
-T {zero with RZ near 0.6 MHz} 680 88 0 0 0.16 0.16 {}
+T {zero with RZ near 0.43 MHz} 680 88 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MA l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {sense, about 35 nA at rest} 900 70 0 0 0.16 0.16 {}
-T {i1 near 0.19 V (tt), source on MLIM} 900 88 0 0 0.16 0.16 {}
+T {i1 near 0.21 V (tt), source on MLIM} 900 88 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 200 0 0 {name=MPA l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {sense diode} 1120 70 0 0 0.16 0.16 {}
@@ -35,7 +35,7 @@ T {10 nA unit reference} 1780 70 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 200 0 0 {name=MTHN1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {upper threshold unit} 2000 70 0 0 0.16 0.16 {}
-T {4 units, 40 nA} 2000 88 0 0 0.16 0.16 {}
+T {7 units, 70 nA} 2000 88 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 200 0 0 {name=MTHN2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {threshold unit} 2220 70 0 0 0.16 0.16 {}
@@ -48,26 +48,26 @@ T {threshold unit} 2660 70 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 200 0 0 {name=MTHP1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {lower threshold unit} 2880 70 0 0 0.16 0.16 {}
-T {2 units, 30 nA at 1 V} 2880 88 0 0 0.16 0.16 {}
+T {4 units, 60 nA at 1 V} 2880 88 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3160 200 0 0 {name=MTHP2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {threshold unit} 3100 70 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3380 200 0 0 {name=MDN l=1u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=4.08p as=4.08p pd=24.68u ps=24.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {sunk-half diode, one unit} 3320 70 0 0 0.16 0.16 {}
-T {loop gain 2 into MB1, MB2} 3320 88 0 0 0.16 0.16 {}
+T {sunk-half diode, 2 units} 3320 70 0 0 0.16 0.16 {}
+T {gain 1 into MB1, MB2} 3320 88 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 200 0 0 {name=MDP l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {sourced-half diode, one unit} 3540 70 0 0 0.16 0.16 {}
-T {loop gain 2 into MA1, MA2} 3540 88 0 0 0.16 0.16 {}
+T {sourced-half diode, 2 units} 3540 70 0 0 0.16 0.16 {}
+T {gain 1 into MA1, MA2} 3540 88 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3820 200 0 0 {name=MNV l=1u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.816p as=0.816p pd=5.48u ps=5.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {servo copy, 1/10} 3760 70 0 0 0.16 0.16 {}
 T {of the sunk half} 3760 88 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4040 200 0 0 {name=MPV l=15u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 4040 200 0 0 {name=MPV l=7.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {servo copy, 1/10} 3980 70 0 0 0.16 0.16 {}
-T {of the sourced half} 3980 88 0 0 0.16 0.16 {}
+T {of the sourced half, small on gp} 3980 88 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4260 200 0 0 {name=MBP l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {20 nA servo reference} 4200 70 0 0 0.16 0.16 {}
@@ -99,12 +99,40 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 6680 200 0 0 {name=MLIM l=10u w=16u ng=8 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {limiter, 8 units of MBN} 6620 70 0 0 0.16 0.16 {}
 T {triode at rest, 35 nA} 6620 88 0 0 0.16 0.16 {}
-C {sg13g2_pr/rhigh.sym} 6900 200 0 0 {name=RZ w=0.5u l=835u model=rhigh body=vssa spiceprefix=X b=0 m=1}
-T {2.7 Mohm, zero for 45 deg} 6840 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 6900 200 0 0 {name=RZ w=0.5u l=1140u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+T {3.7 Mohm, zero near 0.43 MHz} 6840 70 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cpara.sym} 7120 200 0 0 {name=CWZA model=cparasitic C=2f spiceprefix=X}
 T {wire load estimate} 7060 70 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cpara.sym} 7340 200 0 0 {name=CWSA model=cparasitic C=2f spiceprefix=X}
 T {wire load estimate} 7280 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7560 200 0 0 {name=MP1B l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {second sense copy to gn} 7500 70 0 0 0.16 0.16 {}
+T {gain 2 into the thresholds} 7500 88 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7780 200 0 0 {name=MP2B l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {second sense copy to gp} 7720 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8000 200 0 0 {name=MTHN5 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {threshold unit} 7940 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8220 200 0 0 {name=MTHN6 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {threshold unit} 8160 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8440 200 0 0 {name=MTHN7 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {threshold unit} 8380 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8660 200 0 0 {name=MTHP3 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {threshold unit} 8600 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8880 200 0 0 {name=MTHP4 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {threshold unit} 8820 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9100 200 0 0 {name=MDN2 l=1u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=4.08p as=4.08p pd=24.68u ps=24.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {sunk-half diode unit} 9040 70 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9540 200 0 0 {name=MDP2 l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {sourced-half diode unit} 9480 70 0 0 0.16 0.16 {}
 C {iopin.sym} 120 460 0 0 {name=p1 lab=vdda}
 C {iopin.sym} 120 370 0 0 {name=p2 lab=vssa}
 C {ipin.sym} 120 400 0 0 {name=p3 lab=i1}
@@ -117,7 +145,7 @@ C {iopin.sym} 120 670 0 0 {name=p9 lab=fd}
 C {lab_pin.sym} 120 580 0 0 {name=l1 sig_type=std_logic lab=c}
 T {Class-B current rectifier: MA senses i1 and its copies MP1, MP2 steer past the threshold sinks into MDN or MDP} 100 -120 0 0 0.22 0.22 {}
 T {gn drives the thick-oxide sunk half and gp the sourced half in rect_mirror, whose inputs sit on i1} 100 -94 0 0 0.22 0.22 {}
-T {At rest gn is held near 40 mV by MTHN1 to MTHN4 and gp near vdda, so both halves are off} 100 -68 0 0 0.22 0.22 {}
+T {At rest MTHN1 to MTHN7 hold gn at 60 to 130 mV and MTHP1 to MTHP4 leave gp within 0.17 V of vdda, so both halves are off} 100 -68 0 0 0.22 0.22 {}
 T {The servo integrates one tenth of each half on CS and nulls the DC of I1 - I2 through MS1, MS2} 100 -42 0 0 0.22 0.22 {}
 N 6700 170 6700 155 {}
 N 6700 155 6755 155 {}
@@ -445,3 +473,115 @@ N 4775 640 4970 640 {}
 N 4970 640 4995 640 {}
 N 4995 640 6520 640 {}
 N 120 670 6080 670 {}
+N 7580 170 7580 155 {}
+N 7580 155 7635 155 {}
+N 7635 155 7635 460 {}
+N 7580 200 7610 200 {}
+N 7610 200 7610 460 {}
+N 7540 200 7510 200 {}
+N 7510 200 7510 430 {}
+N 7580 230 7580 490 {}
+N 7800 170 7800 155 {}
+N 7800 155 7855 155 {}
+N 7855 155 7855 460 {}
+N 7800 200 7830 200 {}
+N 7830 200 7830 460 {}
+N 7760 200 7730 200 {}
+N 7730 200 7730 430 {}
+N 7800 230 7800 520 {}
+N 8020 170 8020 155 {}
+N 8020 155 8075 155 {}
+N 8075 155 8075 490 {}
+N 8020 200 8050 200 {}
+N 8050 200 8050 370 {}
+N 7980 200 7950 200 {}
+N 7950 200 7950 550 {}
+N 8020 230 8020 370 {}
+N 8240 170 8240 155 {}
+N 8240 155 8295 155 {}
+N 8295 155 8295 490 {}
+N 8240 200 8270 200 {}
+N 8270 200 8270 370 {}
+N 8200 200 8170 200 {}
+N 8170 200 8170 550 {}
+N 8240 230 8240 370 {}
+N 8460 170 8460 155 {}
+N 8460 155 8515 155 {}
+N 8515 155 8515 490 {}
+N 8460 200 8490 200 {}
+N 8490 200 8490 370 {}
+N 8420 200 8390 200 {}
+N 8390 200 8390 550 {}
+N 8460 230 8460 370 {}
+N 8680 170 8680 155 {}
+N 8680 155 8735 155 {}
+N 8735 155 8735 520 {}
+N 8680 200 8710 200 {}
+N 8710 200 8710 370 {}
+N 8640 200 8610 200 {}
+N 8610 200 8610 550 {}
+N 8680 230 8680 370 {}
+N 8900 170 8900 155 {}
+N 8900 155 8955 155 {}
+N 8955 155 8955 520 {}
+N 8900 200 8930 200 {}
+N 8930 200 8930 370 {}
+N 8860 200 8830 200 {}
+N 8830 200 8830 550 {}
+N 8900 230 8900 370 {}
+N 9120 170 9120 155 {}
+N 9120 155 9175 155 {}
+N 9175 155 9175 490 {}
+N 9120 200 9150 200 {}
+N 9150 200 9150 370 {}
+N 9080 200 9050 200 {}
+N 9050 200 9050 490 {}
+N 9120 230 9120 370 {}
+N 9560 170 9560 155 {}
+N 9560 155 9615 155 {}
+N 9615 155 9615 460 {}
+N 9560 200 9590 200 {}
+N 9590 200 9590 460 {}
+N 9520 200 9490 200 {}
+N 9490 200 9490 520 {}
+N 9560 230 9560 520 {}
+N 4555 460 7610 460 {}
+N 7610 460 7635 460 {}
+N 7635 460 7830 460 {}
+N 7830 460 7855 460 {}
+N 7855 460 9590 460 {}
+N 9590 460 9615 460 {}
+N 5420 430 7510 430 {}
+N 7510 430 7730 430 {}
+N 5640 490 7580 490 {}
+N 7580 490 8075 490 {}
+N 8075 490 8295 490 {}
+N 8295 490 8515 490 {}
+N 8515 490 9050 490 {}
+N 9050 490 9175 490 {}
+N 9175 490 9270 490 {}
+N 9270 490 9395 490 {}
+N 5860 520 7800 520 {}
+N 7800 520 8735 520 {}
+N 8735 520 8955 520 {}
+N 8955 520 9490 520 {}
+N 9490 520 9560 520 {}
+N 7340 370 8020 370 {}
+N 8020 370 8050 370 {}
+N 8050 370 8240 370 {}
+N 8240 370 8270 370 {}
+N 8270 370 8460 370 {}
+N 8460 370 8490 370 {}
+N 8490 370 8680 370 {}
+N 8680 370 8710 370 {}
+N 8710 370 8900 370 {}
+N 8900 370 8930 370 {}
+N 8930 370 9120 370 {}
+N 9120 370 9150 370 {}
+N 9150 370 9340 370 {}
+N 9340 370 9370 370 {}
+N 6630 550 7950 550 {}
+N 7950 550 8170 550 {}
+N 8170 550 8390 550 {}
+N 8390 550 8610 550 {}
+N 8610 550 8830 550 {}

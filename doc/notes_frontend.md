@@ -15,14 +15,14 @@ The drains deliver I1 and I2 into the rectifier, whose input nodes sit between 0
 
 ## rectifier
 
-I2 enters a diode (MI2D) and is mirrored onto the `i1` node (MI2O), so only I1 - I2 is formed, at one node. That node holds 0.1 pF (CA) in series with 2.7 Mohm of rhigh (RZ). CA sets the dominant pole of the loop, and RZ puts a zero near 0.6 MHz that restores the phase lost at the slow diode nodes `gn` and `gp`. The node drives the gate of MA, whose drain current is copied by MPA, MP1 and MP2 into two steering nodes:
+I2 enters a diode (MI2D) and is mirrored onto the `i1` node (MI2O), so only I1 - I2 is formed, at one node. That node holds 0.1 pF (CA) in series with 3.7 Mohm of rhigh (RZ). CA sets the dominant pole of the loop, and RZ puts a zero near 0.43 MHz that restores the phase lost at the diode nodes `gn` and `gp`. The node drives the gate of MA, whose drain current MPA copies into two steering nodes through copies of two units each (MP1 and MP1B, MP2 and MP2B):
 
-- `gn`: MP1 against a sink of 4 units (40 nA from `ib_rect`). The excess flows into the thick-oxide diode MDN, and `gn` drives the sunk half of `rect_mirror` (two units on `i1`, gain 2).
-- `gp`: MP2 against a sink of 2 units (about 30 nA, since these units have 1 V across them). The deficit is drawn from the diode MDP, and `gp` drives the sourced half of `rect_mirror` (two units on `i1`, gain 2).
+- `gn`: the copy against a sink of 7 units (70 nA from `ib_rect`). The excess flows into the thick-oxide diode of two units (MDN, MDN2), and `gn` drives the sunk half of `rect_mirror` (two units on `i1`, gain 1).
+- `gp`: the copy against a sink of 4 units (about 60 nA, since these units have about 1 V across them). The deficit is drawn from the diode of two units (MDP, MDP2), and `gp` drives the sourced half of `rect_mirror` (two units on `i1`, gain 1).
 
-MA's current lies between the two sinks when no current flows, so both halves are off at rest. The sourced half is bounded by twice the lower sink, about 60 nA at tt, which also bounds what the sourced half delivers into each squarer input.
+MA's current lies between half of each sink (about 30 and 35 nA at tt) when no current flows, so both halves are off at rest. The copies of two units charge `gn` and `gp` twice as fast as MA's own current would, and the diodes of two units put the poles of both nodes twice as high for a given output current. The sourced half is bounded by the lower sink, about 60 nA at tt, which also bounds what the sourced half delivers into each squarer input. The servo copy on `gp` (MPV) is 0.5/7.5 um, so that `gp` carries little more than the mirror's own gates.
 
-MA's source returns through MLIM, eight units of the 10 nA reference in one device. At rest MLIM is in triode and carries MA's 35 nA with a few millivolts across it. It degenerates MA, which lowers the loop gain at small currents and adds phase margin, and it limits MA, and with it the sunk half, from about 80 nA. The limit is soft, because MLIM's drain rises with `i1` and its current grows with drain voltage. With 300 nA peak of I1 - I2 the sunk half still peaks at 130 to 190 nA. Fewer units bound it harder but take MA's rest current too close to the upper sink (five units left 1% of the ideal mean square at 4 mV).
+MA's source returns through MLIM, eight units of the 10 nA reference in one device. At rest MLIM is in triode and carries MA's 35 nA with a few millivolts across it. It degenerates MA, which lowers the loop gain at small currents and adds phase margin, and it limits MA, and with it the sunk half, from about 80 nA. The limit is soft, because MLIM's drain rises with `i1` and its current grows with drain voltage. With 300 nA peak of I1 - I2 the sunk half still peaks at 139 to 190 nA. Fewer units bound it harder but take MA's rest current too close to the upper sink (five units left 1% of the ideal mean square at 4 mV).
 
 Every nMOS on `gn` is a thick-oxide `sg13_hv_nmos`. A thin-oxide nMOS with its gate at 40 mV leaks about 1 nA per unit at fast_hot whatever its size, and a diode-connected thin-oxide mirror that idles at zero current leaves its copies at Vgs = 0 with their full leakage. The thick-oxide units leak picoamperes at Vgs = 0 and 70 C, and their higher threshold is paid for by a larger swing of `gn` at each zero crossing. The pMOS units are 1 um by 3 um, whose leakage at Vsg = 0 and 70 C is about 20 pA each.
 
@@ -69,27 +69,26 @@ Every bench current source at the nA level has 10 Gohm and 0.1 pF in parallel, w
 
 ## Results
 
-Plain ngspice runs of the decks on the schematic netlists (junction areas and estimated wire loads, `rect_mirror` from its schematic). The crossings are ss at 0 C and 1.32 V with bcs passives (ss_hi), and ff at 70 C and 1.08 V with wcs passives (ff_lo).
+`signoff sim signoff/rubberwake.toml rectifier_dr4 stability` on the extracted `rect_mirror` and squarer, the rectifier from its schematic with junction areas and estimated wire loads. The rectifier figures are the range over 0 and 70 C and 1.08 and 1.32 V at each corner.
 
-| figure | tt | slow_cold | fast_hot | ss_hi | ff_lo |
-|---|---|---|---|---|---|
-| rect_idle_na | 0.069 | 0.031 | 0.57 | 0.044 | 0.46 |
-| ms_ratio_4mv | 0.91 | 0.61 | 0.88 | 1.03 | 0.66 |
-| ms_ratio_10mv | 0.96 | 0.83 | 0.84 | 1.05 | 0.72 |
-| rect_ratio_4mv | 0.76 | 0.59 | 0.85 | 0.76 | 0.74 |
-| rect_ratio_10mv | 0.82 | 0.72 | 0.84 | 0.81 | 0.77 |
-| clamp_peak_na | 163 | 127 | 188 | 167 | 172 |
-| pm_rect_deg | 43.9 | 46.6 | 43.1 | 41.6 | 47.4 |
-| pm_servo_deg | 89.3 | 89.2 | 89.3 | 89.1 | 89.1 |
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| rect_idle_na | 0.040 to 0.23 | 0.031 to 0.094 | 0.080 to 0.77 |
+| ms_ratio_4mv | 0.75 to 0.91 | 0.69 to 0.85 | 0.74 to 0.98 |
+| ms_ratio_10mv | 0.78 to 0.94 | 0.75 to 0.88 | 0.75 to 1.00 |
+| rect_ratio_4mv | 0.72 to 0.86 | 0.65 to 0.79 | 0.80 to 0.91 |
+| rect_ratio_10mv | 0.84 to 0.89 | 0.79 to 0.86 | 0.85 to 0.94 |
+| clamp_peak_na | 154 to 178 | 139 to 170 | 166 to 190 |
+| pm_rect_deg | 48.4 | 49.5 | 47.9 |
+| pm_servo_deg | 88.9 | 89.3 | 89.3 |
 
-The worst rectifier margins are at +-5 nA (41.6 to 56.8 degrees) and at -1 nA at tt, slow_cold and ss_hi (43.6 to 49.2 degrees). From 40 nA up to 300 nA every margin is 70 degrees or more.
+The worst rectifier margins are at +5 nA (47.9 to 49.5 degrees). At -1 and -5 nA they are 51.0 degrees or more, and from 40 nA up to 300 nA 72.6 degrees or more.
 
 With the whole receiver (`scripts/wake_bench.tcl` on the schematic netlists), the 10 mV frame wakes at tt and slow_cold but not at fast_hot, and the 3 mV frame wakes at none of the three corners. The trim search picks code 0 at every corner, because the energy at 4 mV fell to 4.2 to 6.4 nA. At fast_hot the squarer alone gives about 3.4 nA at its output with both inputs open, so the energy at zero input (4.7 nA into the comparator) sits at the falling threshold and `det` stays high through the off bits. The rectifier's own idle output there is 0.57 nA into each input.
 
 ## Open problems
 
-- The rectifier loop misses 45 degrees by up to 3.4 degrees at +-5 nA and -1 nA. A larger RZ adds margin but lowers the mean square at 4 mV further.
-- The mean square at 4 mV is low at slow_cold (0.61) and ff_lo (0.66), and at 10 mV at ff_lo (0.72). The thick-oxide threshold makes `gn` swing about 0.3 V at each zero crossing, and the loop is too slow to cross that dead band within a small part of the half cycle.
-- The sunk half is only softly bounded (127 to 188 nA at 300 nA peak), above the 80 nA that the squarer's drive loops are shown stable for.
-- The output units are 3 um2 (pMOS) and 12 um2 (thick oxide), far below the 20 um2 and 60 um2 of the mismatch budget. Over 20 seeds of `mos_tt_mismatch` the mean square at 10 mV has a sigma/mean of 0.093 (mean 0.93), against a share of about 0.03. The kit gives the thick-oxide units no mismatch in these runs, so the figure is low by their part.
+- The mean square misses 0.8 only at 1.08 V (0.69 to 0.77 at 4 mV at five of the six points there, 0.75 to 0.78 at 10 mV at four). The four `gp` threshold units sink less with less voltage across them, so the dead band is widest at the low supply. It cannot be narrowed as a whole, because at fast_hot, 70 C and 1.32 V both halves would then conduct at zero input.
+- The sunk half is only softly bounded (139 to 190 nA at 300 nA peak), above the 80 nA that the squarer's drive loops are shown stable for.
+- The output units are 3 um2 (pMOS) and 12 um2 (thick oxide), far below the 20 um2 and 60 um2 of the mismatch budget. Over 20 seeds of `mos_tt_mismatch` the mean square at 10 mV had a sigma/mean of 0.093 (mean 0.93) with the first steering core, against a share of about 0.03. The receiver's `gain_spread` is now 0.096 over 30 samples, against 0.10, so it has little margin left for any other change.
 - The sunk half keeps thick-oxide devices. Thin-oxide units leak about 1 nA each at zero gate-source voltage at fast_hot, and no thin-oxide sunk half with a negative off-state gate-source voltage was tried in this version.
