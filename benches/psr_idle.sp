@@ -32,6 +32,10 @@ meas tran energy_late avg i(vmon) from=0.95m to=1m
 let settle_na = 1e9 * abs(energy_late - energy_early)
 echo "settle_na = $&settle_na"
 
+* Show det low at rest, since a det held high by the zero-input energy would count no edges
+meas tran det_rest max v(det) from=0.9m to=1m
+echo "det_rest_v = $&det_rest"
+
 * Count every det edge over the last 0.5 ms
 let high = v(det) gt vdd_half
 let points = length(high)

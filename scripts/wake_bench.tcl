@@ -66,3 +66,5 @@ set deck [write_deck frame.sp [list {*}$corner @ROOT@ $root @COSIM@ $cosim] $ass
 set text [bench::simulate $deck]
 puts "latency_us = [bench::figure $text latency_us]"
 puts "wakes = [bench::figure $text wakes]"
+puts "det_rise_us = [bench::figure $text det_rise_us]"
+puts "det_fall_us = [bench::figure $text det_fall_us]"

@@ -11,9 +11,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=ME l=2u w=20u ng=2 m=1 model=sg13
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MM l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=3.8p as=6.8p pd=20.76u ps=41.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 150 0 1 {name=MN l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 150 0 1 {name=MN l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MNO l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 150 0 0 {name=MNO l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/cap_cpara.sym} 240 130 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 680 130 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
@@ -80,7 +80,7 @@ N 710 240 740 240 {}
 N 740 240 920 240 {}
 N 920 240 950 240 {}
 N 950 240 1000 240 {}
-T {MN, MNO: long against leakage at fast_hot} 980 120 0 0 0.2 0.2 {}
+T {MN, MNO: thick oxide 4/8 (32 um2 against 7 mV um of VT mismatch), because a thin-oxide copy read 7.7 nA at zero input at fast_hot} 980 120 0 0 0.2 0.2 {}
 T {mon 0.06 V at rest, 0.16 V at 10 mV (tt)} 980 138 0 0 0.2 0.2 {}
 T {Mirror filter of the squared current, energy e to the comparator and a copy on iemon} -260 -260 0 0 0.25 0.25 {}
 C {iopin.sym} 100 -100 0 0 {name=p1 lab=vdda}

@@ -15,6 +15,8 @@
 .param edge=1u
 .csparam frame_end={frame_start + 8*bit_time}
 .csparam half_supply={vdd/2}
+.csparam field_on={frame_start + 2*bit_time}
+.csparam field_off={frame_start + 4*bit_time}
 
 * supply and the PMIC's bias current through its source impedance
 vdd vdda 0 {vdd}
@@ -75,5 +77,14 @@ if wakes > 0
 end
 echo "latency_us = $&latency_us"
 echo "wakes = $&wakes"
+
+* Time det against the first burst of field, 1 s when an edge never comes
+let det_high = v(det) gt half_supply
+let det_up = vecmin(time + 1 * (1 - det_high * (time gt field_on)))
+let det_down = vecmin(time + 1 * (1 - (1 - det_high) * (time gt field_off)))
+let det_rise_us = (det_up - field_on) * 1e6
+let det_fall_us = (det_down - field_off) * 1e6
+echo "det_rise_us = $&det_rise_us"
+echo "det_fall_us = $&det_fall_us"
 .endc
 .end
