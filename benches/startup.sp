@@ -62,7 +62,8 @@ tran 0.5u $&stop_time 0 0.5u
 
 * Judge each output against its design ratio to the sink current
 * The sink itself must reach 10% of its reference and vcm 0.2 to 0.4 V, so a dead cell fails even where leakage ratios happen to fit.
-let sink = i(vsink)
+* Add 1e-18 A so that the ratios stay defined at t = 0, where the rail and every current are exactly zero
+let sink = i(vsink) + 1e-18
 let wanted = 50n
 let ratio_tail = i(vtail) / sink
 let ratio_rect = i(vrect) / sink

@@ -29,12 +29,12 @@ Findings of the first review
      - An input offset adds its square to the energy, and a die with more than 2 mV of offset held ``det`` high through every off bit.
      - serious
      - A gm-C servo on a 5 pF cap_cmim with a crossover near 1.2 kHz nulls the DC of I1 - I2.
-     - ``stability`` (``pm_servo_deg``); the 30-sample frame record is pending (``frame_records_mismatch``)
+     - ``stability`` (``pm_servo_deg``); ``make frames_mismatch`` (``doc/records/frames_mismatch.md``)
    * - DR-4
      - A class-AB rectifier needs about 10 nA of standing current for speed, which exceeds the signal near the threshold and collapsed the 4 mV energy.
      - serious
      - Class-B rectifier whose input node is held by a small amplifier. ``signoff sim signoff/rubberwake.toml rectifier_dr4 --corner tt`` gives 7.80 nA against 7.64 nA ideal at the 4 mV level and 19.4 nA against 19.1 nA at 10 mV (schematic, tt). At slow_cold the 4 mV ratio is 0.81, and at fast_hot a standing output of about 10 nA remains.
-     - ``rectifier_dr4``; the fast_hot standing output is open under ``wake_10mv``
+     - ``rectifier_dr4``, ``rectifier_idle`` (below 1 nA at every corner and at 0 and 70 C, 1.08 and 1.32 V)
    * - DR-5
      - With 15 nA at 10 mV the squarer decided at 4 to 7 nA, where its pole sat near the 250 kHz fundamental, and the dynamic gain was 13% under the DC gain.
      - serious
@@ -124,7 +124,7 @@ Findings of the review of the revised plan
    * - DR-12
      - Larger loop devices put about 150 fF on each drive gate line, which a 50 nA squarer cannot drive fast enough.
      - serious
-     - Loop devices of two 7.5/1.5 um units each (22.5 um2), four 40 nA followers from 10 nA unit sinks (150 nA budget), about 7 pF on s12 and input compensation.
+     - Loop devices of two 7.5/1.5 um units each (22.5 um2), four 40 nA followers from 10 nA unit sinks (150 nA budget), about 9 pF on s12 and input compensation.
      - ``stability`` (``pm_square_deg``, all three drive loops at 5, 12, 40 and 100 nA), ``idle_current``. The drive pole at 12 nA is about 0.1 MHz against the plan's 1 MHz, open as ``squarer_drive_bandwidth``
    * - DR-13
      - Large output mirrors put slow diode nodes after the rectifier, which keep the mean but lose the mean square.
@@ -156,22 +156,22 @@ Each case below was found by reading the first cut's netlists, benches and runs.
      - Covered by
    * - At fast_hot the rectifier rested at about 10 nA of output at zero input, so ``det`` was high from the operating point on and the 10 mV frame never woke. ``no_wake_3mv`` passed there only because nothing could wake.
      - The textbook precision rectifier, a hybrid and the steering rectifier were compared at tt and fast_hot (``doc/failures.rst``). The steering rectifier with a thick-oxide sinking half was kept, because it alone rested below 1 nA at fast_hot (0.57 nA, against 36.6 nA and 1.7 nA).
-     - ``rectifier_idle`` (``rectifier_dr4`` at every corner, 0 and 70 C, 1.08 and 1.32 V). The 10 mV frame still does not wake at fast_hot, because the squarer's own idle output holds the energy at the falling threshold; ``wake_10mv`` is open there
+     - ``rectifier_idle`` (``rectifier_dr4`` at every corner, 0 and 70 C, 1.08 and 1.32 V). The squarer's own idle output at fast_hot (3.3 nA from its thin-oxide s34 driver) was cut to 0.16 nA with a thick-oxide driver, and the comparator's input mirror and the energy monitor moved to thick oxide, so ``wake_10mv`` is met at fast_hot
    * - The rectifier was judged by its average, which a slow mirror node keeps.
      - The rectifier is judged by the mean of ``iin`` times ``iin2`` through its output mirrors into the squarer, against the ideal, at 4 and 10 mV.
      - ``rectifier_ms_4mv`` and ``rectifier_ms_10mv``
    * - The squarer's gain spread was 0.175 from 5 by 0.5 um loop devices.
-     - Loop devices of 22.5 um2. The squarer alone now gives 0.057 over 25 seeds. The rectifier's mirror units are 3 um2 and 12 um2, below the budget, and give 0.093 over 20 seeds.
+     - Loop devices of 22.5 um2. The squarer alone now gives 0.057 over 25 seeds. The rectifier's mirror units stay at 3 um2 and 12 um2, below the budget, but its steering gate lines are charged through two-unit sense copies, and the faster zero crossing brings the whole chain to 0.096 over 30 samples.
      - ``gain_spread`` (30 samples)
    * - The rectifier loop had 41 to 42 degrees, and the loop that forces Iref through ``b`` was not measured.
-     - The b loop is in ``benches/squarer_loop.sp`` at 5, 12, 40 and 100 nA. The rectifier loop has a zero and a limiter and is measured at +-1, +-5, +-40, +-55, +300 and -50 nA, the largest sourced value with loop gain.
-     - ``stability``
+     - The b loop is in ``benches/squarer_loop.sp`` at 5, 12, 40 and 100 nA, and eight capacitor units on s12 give it 48 degrees or more at 100 nA. The rectifier loop has a zero, a limiter and two-unit sense copies and diodes on its gate lines, and is measured at +-1, +-5, +-40, +-55, +300 and -50 nA, the largest sourced value with loop gain. The worst margin is 47.9 degrees.
+     - ``stability``; the squarer's dynamic gain at 125 kHz is printed by ``benches/squarer_dynamic.sp``
    * - ``gain_spread``, ``psr_idle`` and ``psr_energy`` converge only through ngspice's transient fallback, so a node may be unsettled in the window.
-     - Each bench prints the energy's drift over the 100 us before its window.
+     - Each bench prints the energy's drift before its window, averaged over whole carrier cycles, and the zero-input ripple starts at 1 ms, after the energy has come to rest at slow_cold.
      - ``gain_spread_settled``, ``psr_energy_settled``, ``psr_idle_settled``
    * - No bench showed that the self-biased bias generator starts.
      - ``benches/startup.sp`` with a kit nMOS mirror sink and a ratio judgement of every output.
-     - ``startup``, the fault ``bias_no_startup``, ``doc/records/startup.md``, ``doc/records/powerup.md``
+     - ``startup``, the fault ``bias_no_startup``, ``doc/records/startup.md``, ``doc/records/powerup.md`` (``det`` stays low at every corner at the trimmed code, but rises for 98 us at fast_hot at code 0, open as ``power_up_code0``)
    * - The wake benches replaced ``.param amplitude=10m`` and ``.param trim=3`` by exact text, so a changed default would have gone unnoticed.
      - ``bench::fill`` and ``bench::set_params`` fail when a placeholder or a ``.param`` line is missing, doubled or left over, and the wake bench takes ``NAME=VALUE`` for any ``.param`` of the frame.
      - the ``deck:`` and ``wake bench:`` cases of ``tests/run.tcl``

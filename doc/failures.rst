@@ -172,7 +172,7 @@ Thin-oxide input mirror at fast_hot
    At fast_hot the zero-input energy read 7.7 nA on ``iemon`` and in the comparator, while the squarer gave 0.17 nA and the filter's diode 1.2 nA. The nMOS copies of the filter's monitor (MN, MNO) and of the comparator's input (MEN, MEO) rest with 30 to 80 mV on their gates, and a thin-oxide copy there leaks several nA at 70 C whatever its size. Both mirrors are now thick-oxide 4/8 um devices (32 um2 each, against 7 mV um of VT mismatch in thick oxide), and the zero-input energy reads 2.0 nA at fast_hot and 1.04 nA at slow_cold. Without the leakage the copy of ``e`` onto ``x`` fell by about a third, the search chose codes 0, 0 and 1 with the 1/33 um units, and the units were lengthened to 1/47 um. The search now chooses codes 4, 2 and 6 at tt, slow_cold and fast_hot, with rising thresholds of 4.03, 4.08 and 4.03 mV (wake benches, extracted core).
 
 det high at power-up
-   With the rail ramped from 0 V in 10 us, the comparator's threshold and starve currents stay off until the bias generator has started (about 100 us at slow_cold). Node ``x`` then rests near ground, which reads as energy above the threshold, and the starved stages float, so ``det`` sat at 0.56 V for 98 us at slow_cold and reached 0.63 V at tt (power-up record). A 3/3 um cap_cmim on each stage output, to the rail of that stage's rest state, holds ``det`` low until the bias arrives (63 mV peak at slow_cold with 30 fF).
+   With the rail ramped from 0 V in 10 us, the comparator's threshold and starve currents stay off until the bias generator has started (about 100 us at slow_cold). Node ``x`` then rests near ground, which reads as energy above the threshold, and the starved stages float, so ``det`` sat at 0.56 V for 98 us at slow_cold and reached 0.63 V at tt (power-up record). A 3/3 um cap_cmim on each stage output, to the rail of that stage's rest state, holds ``det`` low until the bias arrives (63 mV peak at slow_cold with 30 fF). At fast_hot and code 0 this is not enough, and the power-up record still shows ``det`` high for 98 us. There the rest energy rises to 2.97 nA within 20 us, close to the rising threshold of code 0, while the comparator's bias line, which carries about 7 pF of threshold-unit gates, takes about 150 us to settle, and the stages' leakage at 70 C charges the capacitors within 100 us. At code 6, which the trim search picks at fast_hot, ``det`` peaks at 0.58 V of the 1.32 V rail and does not switch. This is open.
 
 Bias generator
 --------------

@@ -6,16 +6,23 @@ set root $records::root
 set out [file join $root build records powerup]
 file delete -force $out
 
-# List the corners as process, temperature, supply and passives
+# List the corners as process, temperature, supply, passives and the code that the wake benches' trim search picks there
 set corners {
-    {tt tt 27 1.2 typ}
-    {slow_cold ss 0 1.08 wcs}
-    {fast_hot ff 70 1.32 bcs}
+    {tt tt 27 1.2 typ 4}
+    {slow_cold ss 0 1.08 wcs 2}
+    {fast_hot ff 70 1.32 bcs 6}
 }
 set template [records::read_text [file join $root benches powerup.sp]]
 set jobs {}
+set cases {}
 foreach corner $corners {
-    lassign $corner name process temp vdd passives
+    lassign $corner where process temp vdd passives trimmed
+    foreach code [list 0 $trimmed] {
+        lappend cases [list ${where}_code$code $where $process $temp $vdd $passives $code]
+    }
+}
+foreach case $cases {
+    lassign $case name where process temp vdd passives code
     set folder [file join $out $name]
     file mkdir $folder
     set header [records::header [file join $folder header.spice] $process $temp $vdd $passives 1]
@@ -23,6 +30,7 @@ foreach corner $corners {
     if {[catch {
         set cosim [bench::cosim_card $folder]
         set deck [bench::fill $template [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @COSIM@ $cosim]]
+        set deck [bench::set_params $deck [list trim $code]]
     } message]} {
         records::fail "powerup.sp: $message"
     }
@@ -35,10 +43,10 @@ set results [records::run $jobs]
 set names {det_high_us det_peak_v wakes energy_peak_na energy_final_na}
 set rows {}
 set failures 0
-foreach corner $corners {
-    lassign $corner name process temp vdd passives
+foreach case $cases {
+    lassign $case name where process temp vdd passives code
     lassign [dict get $results $name] status text
-    set row [list $name $process $temp $vdd $passives]
+    set row [list $where $process $temp $vdd $passives $code]
     set values [records::figures $text $names]
     if {"missing" in $values} {
         set status failed
@@ -53,9 +61,9 @@ foreach corner $corners {
     lappend rows [list {*}$row $status {*}$values]
 }
 records::table [file join $root doc records powerup.md] "Power-up record" \
-    "The rail ramps from 0 V to the corner's supply in 10 us at zero input, so the filter capacitor starts discharged. The bias is sunk by a kit nMOS mirror with a 50 nA reference, the trim code is 0 (the lowest threshold), the clock starts 10 us after the ramp and reset is released at 50 us. Each run lasts 2.5 ms. A corner passes when `det` never rises above half the rail and `wake` never rises. The energy figures are read from the `iemon` copy." \
+    "The rail ramps from 0 V to the corner's supply in 10 us at zero input, so the filter capacitor starts discharged. The bias is sunk by a kit nMOS mirror with a 50 nA reference, each corner runs at code 0 (the lowest threshold) and at the code that the trim search of the wake benches picks there, the clock starts 10 us after the ramp and reset is released at 50 us. Each run lasts 2.5 ms. A run passes when `det` never rises above half the rail and `wake` never rises. The energy figures are read from the `iemon` copy." \
     "make powerup" \
-    {corner process temp_c vdd_v passives status det_high_us det_peak_v wakes energy_peak_na energy_final_na} $rows
+    {corner process temp_c vdd_v passives code status det_high_us det_peak_v wakes energy_peak_na energy_final_na} $rows
 if {$failures > 0} {
-    records::fail "$failures of [llength $corners] corners failed"
+    records::fail "$failures of [llength $cases] runs failed"
 }
