@@ -192,6 +192,9 @@ nMOS mirrors in triode at fast_hot
 Start-up through leakage
    Without its start-up device the generator still starts at tt and fast_hot, because the common-gate device MCG leaks about 1 nA at zero gate-source voltage with ``pg`` near vdda on its drain, and the loop regenerates from that leak. At ss and 0 C the leak is about 45 pA and the cell stays dead, so the start-up device is needed, and the planted fault that removes it is caught by ``startup`` at slow_cold.
 
+Start-up fault that stops the simulator
+   With the start-up device removed (the planted fault ``bias_no_startup``), the start-up bench at slow_cold stopped at 26 us with "timestep too small" at the ammeter of the energy monitor, so the row gave no figure and the fault was not counted as caught. The dead bias generator leaves every load's nodes at picoamps. A 1 kohm resistor in series with that ammeter moved the stop to the filter's ammeter at 72 us, gmin of 1e-14 and abstol of 1e-13 changed nothing, itl4 of 200 with trtol of 10 moved it to 74 us, and thin-oxide devices in the monitor and in the comparator's input mirror moved it to 87 and 107 us. This is open, and the fault is listed in ``signoff/pending``. Without the fault the bench runs at every corner.
+
 Integration
 -----------
 

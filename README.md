@@ -52,21 +52,21 @@ The squarer and `rect_mirror` are drawn by one Magic script, `scripts/layout_cor
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations inside `.ci/run` on a clean clone on 2026-12-24. The squarer and `rect_mirror` are simulated from their extracted layouts, and every other cell from its schematic with junction areas and estimated wire loads. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
+Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit 0b9092d on 2026-12-24, whose figures match those of a run in the working tree just before it. That run failed only because the start-up fault was not caught (see below); the pending list and the documents were brought up to date after it. The squarer and `rect_mirror` are simulated from their extracted layouts, and every other cell from its schematic with junction areas and estimated wire loads. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| wake_typical: 10 mV frame latency, end of last bit to `wake` | at most 2000 us | −34.8 us | | | met |
-| wake_10mv: the same at every corner | at most 2000 us | −34.8 us | −34.8 us | no wake (1e9) | unmet at fast_hot, pending |
-| no_wake_3mv: wakes at 3 mV | 0 | 0 | 0 | 0 | met (at fast_hot nothing wakes) |
-| wake_5mv (stretch, extracted core) | at most 2000 us | 26.3 us | | | met, gates nothing |
-| squarer_law (models configuration) | at most 5 % | 0.85 % | 3.03 % | 1.89 % | met |
-| squarer_law (core configuration, through the mirrors) | at most 5 % | 0.86 % | 3.05 % | 1.54 % | met |
-| gain_spread: sigma/mean of the 10 mV energy, 30 samples | at most 0.10 | 0.146 | | | unmet, pending |
+| wake_typical: 10 mV frame latency, end of last bit to `wake` | at most 2000 us | 56.8 us | | | met |
+| wake_10mv: the same at every corner | at most 2000 us | 56.8 us | 87.3 us | −4.3 us | met |
+| no_wake_3mv: wakes at 3 mV | 0 | 0 | 0 | 0 | met |
+| wake_5mv (stretch, extracted core) | at most 2000 us | −4.3 us | | | met, gates nothing |
+| squarer_law (models configuration) | at most 5 % | 0.87 % | 3.41 % | 0.69 % | met |
+| squarer_law (core configuration, through the mirrors) | at most 5 % | 0.87 % | 3.36 % | 0.64 % | met |
+| gain_spread: sigma/mean of the 10 mV energy, 30 samples | at most 0.10 | 0.098 | | | met |
 | psr_no_toggle: det edges over 0.5 ms of supply ripple | 0 | 0 | 0 | 0 | met |
-| psr_energy: energy shift under supply ripple | at most 10 % | 0.10 % | 0.26 % | 0.24 % | met |
-| idle_current: vdda current at zero input | at most 1.2 uA | 0.682 uA | | | met |
-| stability: worst phase margin | at least 45 deg | 43.0 deg | 45.5 deg | 44.8 deg | unmet at tt and fast_hot (rectifier loop), pending |
+| psr_energy: energy shift under supply ripple | at most 10 % | 0.34 % | 0.13 % | 0.41 % | met |
+| idle_current: vdda current at zero input | at most 1.2 uA | 0.765 uA | | | met |
+| stability: worst phase margin | at least 45 deg | 48.4 deg | 49.0 deg | 47.9 deg | met |
 | startup: settling after a 10 us ramp, kit nMOS sink | at most 1000 us | 114 us | 109 us | 105 us | met |
 | model_agreement | at most 10 % | | | | not built |
 | logic_bench | 0 failures | | | | not built (waits for the model) |
@@ -77,22 +77,17 @@ The project's own rows are below. The rectifier rows run `benches/rectifier_dr4.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| rectifier_idle: output at zero input | at most 1 nA | 0.17 nA | 0.075 nA | 0.55 nA | met |
-| rectifier_ms_4mv: delivered mean square against the ideal | 0.8 to 1.25 | 0.60 | 0.29 | 0.64 | unmet, pending |
-| rectifier_ms_10mv: the same at 10 mV | 0.8 to 1.25 | 0.70 | 0.67 | 0.67 | unmet, pending |
-| gain_spread_settled: energy drift before the window, every sample | at most 1 % | 1.57 % | | | unmet, pending |
-| psr_energy_settled: energy drift before the window | at most 1 % | 0.55 % | 0.78 % | 0.67 % | met |
-| psr_idle_settled: zero-input energy drift before the ripple | at most 0.1 nA | 0.003 nA | 0.28 nA | 0 nA | unmet at slow_cold, pending |
+| rectifier_idle: output at zero input | at most 1 nA | 0.23 nA | 0.094 nA | 0.77 nA | met |
+| rectifier_ms_4mv: delivered mean square against the ideal | 0.8 to 1.25 | 0.75 | 0.69 | 0.74 | unmet at 1.08 V, pending |
+| rectifier_ms_10mv: the same at 10 mV | 0.8 to 1.25 | 0.78 | 0.75 | 0.75 | unmet at 1.08 V, pending |
+| gain_spread_settled: energy drift before the window, every sample | at most 1 % | 0.036 % | | | met |
+| psr_energy_settled: energy drift before the window | at most 1 % | 0.22 % | 0.22 % | 0.17 % | met |
+| psr_idle_settled: zero-input energy drift before the ripple | at most 0.1 nA | 0.00002 nA | 0.0009 nA | 0.000002 nA | met |
+| psr_idle_det_low: det before the ripple at code 0 | at most 0.12 V | 0.0008 V | 0.0001 V | 0.006 V | met |
 
-The latency is negative because the correlator matches as soon as the last bit has been sampled near its centre. In that run the trim search chose code 0 at every corner, the bottom of the range, with rising thresholds of 4.69 mV at tt, 5.40 mV at slow_cold and 4.30 mV at fast_hot, and at fast_hot the squarer's idle output held the zero-input energy at the falling threshold, so nothing woke. Both configurations' planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, `bias_no_startup` (no start-up device) fails `startup` at slow_cold, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer.
+The trim search picks code 4 at tt, 2 at slow_cold and 6 at fast_hot, with rising thresholds of 4.03, 4.08 and 4.03 mV at the trim conditions (`wake_10mv` output). The latency moves in steps of one clock period (30.5 us), because the correlator matches on the sample that lines its taps up with the bit centres. `det` rises 65 to 68 us after the field comes on and falls 140 to 210 us after it goes off (`det_rise_us`, `det_fall_us`). The fall is later than the plan's 110 us and is listed as `det_fall_timing`. Two planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer. The third, `bias_no_startup` (no start-up device), stops the start-up transient at slow_cold with a time-step error instead of failing the row, so it is not counted as caught and stands in `signoff/pending`.
 
-The squarer's idle output and the comparator's threshold units were changed after that run. The comparator now has 1/33 um units and an offset of four units, and `signoff sim` of the wake rows on the extracted core gives the figures below.
-
-| corner | trim code | rising threshold | wake_10mv latency | wakes at 3 mV |
-|---|---|---|---|---|
-| tt | 3 | 4.01 mV | −4.3 us | 0 |
-| slow_cold | 1 | 4.08 mV | 26.3 us | 0 |
-| fast_hot | 5 | 4.08 mV | 87.3 us | 0 |
+`benches/squarer_dynamic.sp` feeds the drawn squarer with a full-wave rectified 125 kHz current and prints its gain against the law: 0.83, 0.85 and 0.91 at 5, 12 and 30 nA peak at tt (`signoff sim signoff/rubberwake.toml squarer_dynamic --corner tt`, extracted squarer). No row holds it. The shortfall is listed as `squarer_drive_bandwidth`.
 
 ## Tools
 
@@ -117,8 +112,8 @@ Runs too long for CI are make targets whose tables are committed under `doc/reco
 | target | table | what it shows |
 |---|---|---|
 | `make records_startup` | `startup.md` | a 1 ms ramp at slow_cold, and the sink turned on 200 us after the rail |
-| `make powerup` | `powerup.md` | the rail ramped from 0 V with the filter capacitor discharged; `det` and `wake` must stay low |
-| `make frames_mismatch` | `frames_mismatch.md` | the 3 mV and 10 mV frames on 30 fixed-seed mismatch samples at tt, trimmed once at the typical process; the committed table has no mismatch on the thick-oxide devices and must be run again |
+| `make powerup` | `powerup.md` | the rail ramped from 0 V with the filter capacitor discharged, at code 0 and at each corner's trimmed code; `det` and `wake` must stay low |
+| `make frames_mismatch` | `frames_mismatch.md` | the 3 mV and 10 mV frames on 30 fixed-seed mismatch samples at tt, trimmed once at the typical process, with mismatch on every device |
 | `make crossings` | `crossings.md` | each block's shortest bench at ss, 0 C, 1.32 V and ff, 70 C, 1.08 V with the passives at either extreme, and the frames with `ibias` at 45 and 55 nA |
 
 The bias current `ibias` must be 50 nA within ±10% over 0 to 70 C. A 10% error moves the threshold energy by about 6.5%, about 3% in input terms, because the pair's gain follows the tail to the power 0.68.
@@ -128,7 +123,8 @@ The bias current `ibias` must be 50 nA within ±10% over 0 to 70 C. A 10% error 
 - The specification asks for a script of the project's own that measures two of the kit's rules (LU.b and the wide-metal spacing). It is waived, because the kit's KLayout DRC deck that `signoff` runs on the two drawn cells checks both: its logs of the core configuration show the rules LU.b, M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR executed, and both cells pass.
 - The real-number model, its agreement row, the logic bench around the model and the OpenROAD flow of the correlator are not built. They are listed in `signoff/pending`.
 - Noise has not been estimated. It will come from `.noise` and be labelled as an estimate.
-- The whole crossing table (`make crossings`) was not run on the final circuits; single crossings of the squarer, the rectifier and the start-up were run while they were designed (`doc/notes_frontend.md`, `doc/records/startup.md`). The strong-field frames are not made yet, and the power-up record predates the servo's start-up repair.
+- The strong-field frames are not made yet.
+- The records use the schematics of every cell, while the CI rows simulate the drawn squarer and `rect_mirror` from their extracted layouts.
 - `signoff` notes that `gain_spread`, `psr_idle`, `psr_energy` and `idle_current` reach their operating point only through ngspice's transient fallback. The first three print the energy's drift before their window, held by the rows above; `idle_current` averages over 1.5 to 2 ms and prints no drift.
 
 ## Documents
