@@ -52,7 +52,7 @@ The squarer and `rect_mirror` are drawn by one Magic script, `scripts/layout_cor
 
 ## Results
 
-Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit 0b9092d on 2026-12-24, whose figures match those of a run in the working tree just before it. That run failed only because the start-up fault was not caught (see below); the pending list and the documents were brought up to date after it. The squarer and `rect_mirror` are simulated from their extracted layouts, and every other cell from its schematic with junction areas and estimated wire loads. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
+Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit 5d9bad8 on 2026-12-24 (SIGNOFF OPEN on `rubberwake`, SIGNOFF PASS on `rubberwake_core`). An earlier clean-clone run of 0b9092d and a run in the working tree gave the same figures. The squarer and `rect_mirror` are simulated from their extracted layouts, and every other cell from its schematic with junction areas and estimated wire loads. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ This command builds the logic and passes the tests of the law-error measurement,
 
     apt-get update && apt-get install -y tcl make && make all test
 
-`make signoff` runs the models configuration. `.ci/run` does all of this, prints the open items and runs `signoff run` on every configuration in `signoff/`. The last full run of `.ci/run` on a clean clone took 30 minutes (142 CPU minutes) on 8 cores, with a record run sharing the machine for most of it.
+`make signoff` runs the models configuration. `.ci/run` does all of this, prints the open items and runs `signoff run` on every configuration in `signoff/`. The last full run of `.ci/run` on a clean clone took 36 minutes (188 CPU minutes) on 8 cores, with the 30-sample frame record sharing the machine throughout.
 
 ## Records
 
