@@ -10,7 +10,9 @@
 .include ../build/xschem/squarer.spice
 .include ../build/xschem/lp_filter.spice
 .include ../build/xschem/comparator.spice
-.options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
+* Loosen abstol to 1 pA: a dead cell leaves every load at a few fA, where 10 fA stalls the
+* step at an ammeter; 1 pA is still 50 times finer than the 5% band on the 1 nA filter output
+.options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-12
 .param ramp=10u sink_on=0 settle_window=2m
 .csparam ramp_end={ramp}
 .csparam sink_start={sink_on}

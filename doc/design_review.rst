@@ -120,7 +120,7 @@ Findings of the review of the revised plan
      - An ideal 50 nA sink drags ``ibias`` below vssa and starts any bias cell, and a start-up figure judged against its own steady value passes a dead cell.
      - serious
      - The start-up bench sinks ``ibias`` through a kit nMOS mirror output whose diode carries 50 nA, loads every bias output with its real block through an ammeter, and judges each against its design ratio to the measured sink current. The cell starts through leakage at tt and fast_hot even without its start-up device, but not at slow_cold.
-     - ``startup`` at every corner; the planted fault ``bias_no_startup``, which now stops the slow_cold transient with a time-step error instead of failing the row and is open in ``signoff/pending``; ``make records_startup`` (1 ms ramp at slow_cold, sink on 200 us after the rail)
+     - ``startup`` at every corner; the planted fault ``bias_no_startup``, which fails the row at slow_cold; ``make records_startup`` (1 ms ramp at slow_cold, sink on 200 us after the rail)
    * - DR-12
      - Larger loop devices put about 150 fF on each drive gate line, which a 50 nA squarer cannot drive fast enough.
      - serious

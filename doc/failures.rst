@@ -193,7 +193,7 @@ Start-up through leakage
    Without its start-up device the generator still starts at tt and fast_hot, because the common-gate device MCG leaks about 1 nA at zero gate-source voltage with ``pg`` near vdda on its drain, and the loop regenerates from that leak. At ss and 0 C the leak is about 45 pA and the cell stays dead, so the start-up device is needed, and the planted fault that removes it is caught by ``startup`` at slow_cold.
 
 Start-up fault that stops the simulator
-   With the start-up device removed (the planted fault ``bias_no_startup``), the start-up bench at slow_cold stopped at 26 us with "timestep too small" at the ammeter of the energy monitor, so the row gave no figure and the fault was not counted as caught. The dead bias generator leaves every load's nodes at picoamps. A 1 kohm resistor in series with that ammeter moved the stop to the filter's ammeter at 72 us, gmin of 1e-14 and abstol of 1e-13 changed nothing, itl4 of 200 with trtol of 10 moved it to 74 us, and thin-oxide devices in the monitor and in the comparator's input mirror moved it to 87 and 107 us. This is open, and the fault is listed in ``signoff/pending``. Without the fault the bench runs at every corner.
+   With the start-up device removed (the planted fault ``bias_no_startup``), the start-up bench at slow_cold stopped at 26 us with "timestep too small" at the ammeter of the energy monitor, so the row gave no figure and the fault was not counted as caught. The dead bias generator leaves every load's nodes at picoamps. A 1 kohm resistor in series with that ammeter moved the stop to the filter's ammeter at 72 us, gmin of 1e-14 changed nothing, itl4 of 200 with trtol of 10 moved it to 74 us, and thin-oxide devices in the monitor and in the comparator's input mirror moved it to 87 and 107 us. An earlier trial of abstol 1e-13 was recorded as changing nothing, but set in the bench's own options line, which follows the configuration's, both 1e-13 and 1e-12 let the run finish. The cause is the absolute tolerance: with every branch at a few femtoamps, 10 fA is below the models' own numerical noise, so Newton never converges at an ammeter. The start-up bench now sets abstol to 1 pA, which leaves margin over 1e-13. The faulted transient then runs its 2 ms at every corner and fails the row at slow_cold (sink 0.04 nA at the end), and the unfaulted settling times stay at 114, 109 and 105 us.
 
 Integration
 -----------

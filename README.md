@@ -85,7 +85,7 @@ The project's own rows are below. The rectifier rows run `benches/rectifier_dr4.
 | psr_idle_settled: zero-input energy drift before the ripple | at most 0.1 nA | 0.00002 nA | 0.0009 nA | 0.000002 nA | met |
 | psr_idle_det_low: det before the ripple at code 0 | at most 0.12 V | 0.0008 V | 0.0001 V | 0.006 V | met |
 
-The trim search picks code 4 at tt, 2 at slow_cold and 6 at fast_hot, with rising thresholds of 4.03, 4.08 and 4.03 mV at the trim conditions (`wake_10mv` output). The latency moves in steps of one clock period (30.5 us), because the correlator matches on the sample that lines its taps up with the bit centres. `det` rises 65 to 68 us after the field comes on and falls 140 to 210 us after it goes off (`det_rise_us`, `det_fall_us`). The fall is later than the plan's 110 us and is listed as `det_fall_timing`. Two planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer. The third, `bias_no_startup` (no start-up device), stops the start-up transient at slow_cold with a time-step error instead of failing the row, so it is not counted as caught and stands in `signoff/pending`.
+The trim search picks code 4 at tt, 2 at slow_cold and 6 at fast_hot, with rising thresholds of 4.03, 4.08 and 4.03 mV at the trim conditions (`wake_10mv` output). The latency moves in steps of one clock period (30.5 us), because the correlator matches on the sample that lines its taps up with the bit centres. `det` rises 65 to 68 us after the field comes on and falls 140 to 210 us after it goes off (`det_rise_us`, `det_fall_us`). The fall is later than the plan's 110 us and is listed as `det_fall_timing`. Two planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer. The third, `bias_no_startup` (no start-up device), fails `startup` at slow_cold, where the cell stays dead for the whole 2 ms (sink 0.04 nA). Without the start-up device the cell still starts through leakage at tt (412 us) and fast_hot (118 us), inside the row's limit, so only slow_cold catches it (`signoff sim` of the faulted copy at each corner).
 
 `benches/squarer_dynamic.sp` feeds the drawn squarer with a full-wave rectified 125 kHz current and prints its gain against the law: 0.83, 0.85 and 0.91 at 5, 12 and 30 nA peak at tt (`signoff sim signoff/rubberwake.toml squarer_dynamic --corner tt`, extracted squarer). No row holds it. The shortfall is listed as `squarer_drive_bandwidth`.
 
