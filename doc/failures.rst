@@ -195,6 +195,9 @@ Start-up through leakage
 Start-up fault that stops the simulator
    With the start-up device removed (the planted fault ``bias_no_startup``), the start-up bench at slow_cold stopped at 26 us with "timestep too small" at the ammeter of the energy monitor, so the row gave no figure and the fault was not counted as caught. The dead bias generator leaves every load's nodes at picoamps. A 1 kohm resistor in series with that ammeter moved the stop to the filter's ammeter at 72 us, gmin of 1e-14 changed nothing, itl4 of 200 with trtol of 10 moved it to 74 us, and thin-oxide devices in the monitor and in the comparator's input mirror moved it to 87 and 107 us. An earlier trial of abstol 1e-13 was recorded as changing nothing, but set in the bench's own options line, which follows the configuration's, both 1e-13 and 1e-12 let the run finish. The cause is the absolute tolerance: with every branch at a few femtoamps, 10 fA is below the models' own numerical noise, so Newton never converges at an ammeter. The start-up bench now sets abstol to 1 pA, which leaves margin over 1e-13. The faulted transient then runs its 2 ms at every corner and fails the row at slow_cold (sink 0.04 nA at the end), and the unfaulted settling times stay at 114, 109 and 105 us.
 
+Trim threshold above the receiver's own trip point
+   In the 30-sample frame record, seeds 13 and 25 woke at 3 mV at code 6. Their steady 3 mV energy, read on ``iemon``, is 4.89 and 4.17 nA against 3.77 nA without mismatch, and seed 11 (3.82 nA) also holds ``det`` high at a steady 3 mV. With the field's amplitude ramped from 0 to 6 mV over 3 ms on the nominal schematic at code 6, ``det`` rises at about 3.4 mV, with 4.46 nA mean and 4.89 nA peak into the comparator (an ammeter on ``e``). The trim search's threshold bench feeds the comparator from a current source and trips at 5.98 nA at code 6, so the search reports 3.95 mV. Adding 0.45 nA or 1 nA of 250 kHz ripple to that source leaves its trip at 5.97 nA, and the comparator's bias is 6.19 nA in that bench and 6.17 nA in the receiver (start-up bench), so neither ripple nor bias explains the 18% gap. The cause is still open, and the row stays as ``frames_mismatch_3mv`` in ``signoff/pending``. These runs were made by hand on copies of the record's decks, outside the make targets.
+
 Integration
 -----------
 
