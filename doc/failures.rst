@@ -169,10 +169,10 @@ Redrawn netlist in another device order
    The comparator, ``gm_pair`` and ``lp_filter`` were redrawn with wires, and their netlists first listed the same devices in a new order. ``psr_idle`` at tt then gave -1.871 nA of zero-input energy instead of -1.799 nA, because that bench reaches its operating point through the transient fallback, whose path depends on the order of the matrix. The redrawn schematics keep the old device order, and the bench gives the same figures as before.
 
 Thin-oxide input mirror at fast_hot
-   At fast_hot the zero-input energy read 7.7 nA on ``iemon`` and in the comparator, while the squarer gave 0.17 nA and the filter's diode 1.2 nA. The nMOS copies of the filter's monitor (MN, MNO) and of the comparator's input (MEN, MEO) rest with 30 to 80 mV on their gates, and a thin-oxide copy there leaks several nA at 70 C whatever its size. Both mirrors are now thick-oxide 4/8 um devices (32 um2 each, against 7 mV um of VT mismatch in thick oxide), and the zero-input energy reads 2.0 nA at fast_hot and 1.04 nA at slow_cold. Without the leakage the copy of ``e`` onto ``x`` fell by about a third, the search chose codes 0, 0 and 1 with the 1/33 um units, and the units were lengthened to 1/47 um. The search now chooses codes 4, 2 and 6 at tt, slow_cold and fast_hot, with rising thresholds of 4.03, 4.08 and 4.03 mV (wake benches, extracted core).
+   At fast_hot the zero-input energy read 7.7 nA on ``iemon`` and in the comparator, while the squarer gave 0.17 nA and the filter's diode 1.2 nA. The nMOS copies of the filter's monitor (MN, MNO) and of the comparator's input (MEN, MEO) rest with 30 to 80 mV on their gates, and a thin-oxide copy there leaks several nA at 70 C whatever its size. Both mirrors are now thick-oxide 4/8 um devices (32 um2 each, against 7 mV um of VT mismatch in thick oxide), and the zero-input energy reads 2.0 nA at fast_hot and 1.04 nA at slow_cold. Without the leakage the copy of ``e`` onto ``x`` fell by about a third, the search chose codes 0, 0 and 1 with the 1/33 um units, and the units were lengthened to 1/47 um. The search now chooses codes 4, 2 and 6 at tt, slow_cold and fast_hot, with rising thresholds of 4.03, 4.08 and 4.03 mV (wake benches, extracted core). Those thresholds came from a threshold bench that read high on a fast ramp, and the units are now 1/30 um ("Trim thresholds read on a fast ramp").
 
 det high at power-up
-   With the rail ramped from 0 V in 10 us, the comparator's threshold and starve currents stay off until the bias generator has started (about 100 us at slow_cold). Node ``x`` then rests near ground, which reads as energy above the threshold, and the starved stages float, so ``det`` sat at 0.56 V for 98 us at slow_cold and reached 0.63 V at tt (power-up record). A 3/3 um cap_cmim on each stage output, to the rail of that stage's rest state, holds ``det`` low until the bias arrives (63 mV peak at slow_cold with 30 fF). At fast_hot and code 0 this is not enough, and the power-up record still shows ``det`` high for 98 us. There the rest energy rises to 2.97 nA within 20 us, close to the rising threshold of code 0, while the comparator's bias line, which carries about 7 pF of threshold-unit gates, takes about 150 us to settle, and the stages' leakage at 70 C charges the capacitors within 100 us. At code 6, which the trim search picks at fast_hot, ``det`` peaks at 0.58 V of the 1.32 V rail and does not switch. This is open.
+   With the rail ramped from 0 V in 10 us, the comparator's threshold and starve currents stay off until the bias generator has started (about 100 us at slow_cold). Node ``x`` then rests near ground, which reads as energy above the threshold, and the starved stages float, so ``det`` sat at 0.56 V for 98 us at slow_cold and reached 0.63 V at tt (power-up record). A 3/3 um cap_cmim on each stage output, to the rail of that stage's rest state, holds ``det`` low until the bias arrives (63 mV peak at slow_cold with 30 fF). At fast_hot and code 0 this is not enough, and the power-up record still shows ``det`` high for 98 us. There the rest energy rises to 2.97 nA within 20 us, close to the rising threshold of code 0, while the comparator's bias line, which carries about 7 pF of threshold-unit gates, takes about 150 us to settle, and the stages' leakage at 70 C charges the capacitors within 100 us. At code 6, which the trim search then picked at fast_hot, ``det`` peaked at 0.58 V of the 1.32 V rail and did not switch. With the threshold units shortened to 1/30 um ("Trim thresholds read on a fast ramp"), the power-up record shows ``det`` peaking at 0.59 V at code 0 and at 0.09 V at code 5, which the search now picks at fast_hot, and never above half the rail, so the case is closed with 70 mV of margin at code 0.
 
 Bias generator
 --------------
@@ -195,8 +195,8 @@ Start-up through leakage
 Start-up fault that stops the simulator
    With the start-up device removed (the planted fault ``bias_no_startup``), the start-up bench at slow_cold stopped at 26 us with "timestep too small" at the ammeter of the energy monitor, so the row gave no figure and the fault was not counted as caught. The dead bias generator leaves every load's nodes at picoamps. A 1 kohm resistor in series with that ammeter moved the stop to the filter's ammeter at 72 us, gmin of 1e-14 changed nothing, itl4 of 200 with trtol of 10 moved it to 74 us, and thin-oxide devices in the monitor and in the comparator's input mirror moved it to 87 and 107 us. An earlier trial of abstol 1e-13 was recorded as changing nothing, but set in the bench's own options line, which follows the configuration's, both 1e-13 and 1e-12 let the run finish. The cause is the absolute tolerance: with every branch at a few femtoamps, 10 fA is below the models' own numerical noise, so Newton never converges at an ammeter. The start-up bench now sets abstol to 1 pA, which leaves margin over 1e-13. The faulted transient then runs its 2 ms at every corner and fails the row at slow_cold (sink 0.04 nA at the end), and the unfaulted settling times stay at 114, 109 and 105 us.
 
-Trim threshold above the receiver's own trip point
-   In the 30-sample frame record, seeds 13 and 25 woke at 3 mV at code 6. Their steady 3 mV energy, read on ``iemon``, is 4.89 and 4.17 nA against 3.77 nA without mismatch, and seed 11 (3.82 nA) also holds ``det`` high at a steady 3 mV. With the field's amplitude ramped from 0 to 6 mV over 3 ms on the nominal schematic at code 6, ``det`` rises at about 3.4 mV, with 4.46 nA mean and 4.89 nA peak into the comparator (an ammeter on ``e``). The trim search's threshold bench feeds the comparator from a current source and trips at 5.98 nA at code 6, so the search reports 3.95 mV. Adding 0.45 nA or 1 nA of 250 kHz ripple to that source leaves its trip at 5.97 nA, and the comparator's bias is 6.19 nA in that bench and 6.17 nA in the receiver (start-up bench), so neither ripple nor bias explains the 18% gap. The cause is still open, and the row stays as ``frames_mismatch_3mv`` in ``signoff/pending``. These runs were made by hand on copies of the record's decks, outside the make targets.
+Trim thresholds read on a fast ramp
+   In the 30-sample frame record, seeds 13 and 25 woke at 3 mV at code 6, and with the field's amplitude ramped from 0 to 6 mV over 3 ms on the nominal schematic at code 6, ``det`` rose at about 3.4 mV, with 4.46 nA into the comparator, while the trim search claimed 5.98 nA (3.95 mV) for that code. The search's threshold bench ramped the comparator's input at 40 nA/ms. Near the trip, the comparator's threshold node slews on the small difference between the energy copy and the threshold units, so the trip lags a ramp by about the ramp's slope times that delay: at code 6 (tt, schematics, the units then 1 um by 47 um) the same bench read 5.98 nA at 40 nA/ms, 4.41 nA at 4 nA/ms and 3.87 nA in a DC sweep. A steady tone changes the energy slowly, so the receiver trips near the static figure, and code 6 sat at about 3.2 mV instead of 3.95 mV. The static thresholds of every code (1.9 to 4.2 nA at tt) lay under E(4 mV), 5.1 nA on the drawn core. The threshold bench now ramps at 0.25 nA/ms (code 4 at tt reads 5.20, 5.25 and 5.33 nA at 0.25, 0.5 and 1 nA/ms), and the threshold units are 1 um by 30 um, so that code 4 reads 5.20 nA at tt. With both changes the search picks codes 4, 2 and 5 at tt, slow_cold and fast_hot on the drawn core (4.03, 3.89 and 4.04 mV, ``signoff sim`` of ``wake_10mv`` at tt and ``wake_3mv`` at the other two), and in ``make frames_mismatch`` (schematics, code 6 from the typical process, 4.04 mV) every 10 mV sample woke and no 3 mV sample did. A DC sweep was tried as the bench and dropped: inside the hysteresis its Newton restarts land on the high branch at ff (code 3 read 6.01 nA when swept from 0 and 6.48 nA when swept from 5.5 nA). A trial deck that hung a second comparator on the same bias line read both trips at half the level, because the two reference diodes share the bias current; its figures were discarded. These runs were made by hand on copies of the benches, outside the make targets.
 
 Integration
 -----------

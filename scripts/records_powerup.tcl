@@ -10,7 +10,7 @@ file delete -force $out
 set corners {
     {tt tt 27 1.2 typ 4}
     {slow_cold ss 0 1.08 wcs 2}
-    {fast_hot ff 70 1.32 bcs 6}
+    {fast_hot ff 70 1.32 bcs 5}
 }
 set template [records::read_text [file join $root benches powerup.sp]]
 set jobs {}

@@ -10,56 +10,56 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 340 400 0 0 {name=MEO l=8u w=4u ng=1 m=1 model=sg
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MR l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=MA4A l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MA4B l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=MA4C l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MA4D l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=MA1 l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MA2A l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 0 0 0 {name=MA2B l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=MA3A l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 0 0 0 {name=MA3B l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=MA3C l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MA3D l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=MA4A l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MA4B l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=MA4C l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MA4D l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=MA1 l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MA2A l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 0 0 0 {name=MA2B l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=MA3A l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 0 0 0 {name=MA3B l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=MA3C l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MA3D l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 120 0 0 {name=MSA1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 120 0 0 {name=MSA2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 120 0 0 {name=MSA3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2580 0 0 0 {name=MB4A l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2720 0 0 0 {name=MB4B l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2860 0 0 0 {name=MB4C l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MB4D l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3140 0 0 0 {name=MB1 l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3280 0 0 0 {name=MB2A l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3420 0 0 0 {name=MB2B l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3560 0 0 0 {name=MB3A l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 0 0 0 {name=MB3B l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3840 0 0 0 {name=MB3C l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3980 0 0 0 {name=MB3D l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 0 0 0 {name=MB4A l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 0 0 0 {name=MB4B l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 0 0 0 {name=MB4C l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MB4D l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 0 0 0 {name=MB1 l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 0 0 0 {name=MB2A l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3420 0 0 0 {name=MB2B l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3560 0 0 0 {name=MB3A l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 0 0 0 {name=MB3B l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 0 0 0 {name=MB3C l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3980 0 0 0 {name=MB3D l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3140 120 0 0 {name=MSB1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3280 120 0 0 {name=MSB2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -114,14 +114,14 @@ C {sg13g2_pr/cap_cpara.sym} 100 -50 0 0 {name=CW3 model=cparasitic C=5f spicepre
 C {sg13g2_pr/cap_cpara.sym} 4470 570 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 4200 210 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 4340 210 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MOA l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MOB l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 0 0 0 {name=MOC l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 0 0 0 {name=MOD l=47u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=47u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MOA l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MOB l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 0 0 0 {name=MOC l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 0 0 0 {name=MOD l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 N 220 -30 220 -60 {}
 N 220 -60 220 -200 {}
 N 220 0 250 0 {}
@@ -274,8 +274,8 @@ N 1900 60 1900 90 {}
 N 1900 150 1900 320 {}
 N 1900 120 1930 120 {}
 C {lab_pin.sym} 1930 120 0 0 {name=l4 lab=vdda}
-T {MA4A-D, MA1, MA2A-B, MA3A-D: 1/47 um units, Iu 0.25 nA (tt), four on x and 1, 2, 4} 300 -330 0 0 0.2 0.2 {}
-T {more through the trim switches. L 47 um puts E(4 mV) near code 3 at tt} 300 -312 0 0 0.2 0.2 {}
+T {MA4A-D, MA1, MA2A-B, MA3A-D: 1/30 um units, Iu 0.26 nA (tt), four on x and 1, 2, 4} 300 -330 0 0 0.2 0.2 {}
+T {more through the trim switches. L 30 um puts E(4 mV) of the drawn core, 5.1 nA, at code 4 at tt} 300 -312 0 0 0.2 0.2 {}
 T {Every unit is its own instance, so each one takes its own mismatch draw} 300 -294 0 0 0.2 0.2 {}
 T {MSA1-MSA3: 0.5/0.5 switches, on for a trim bit at 1} 300 -268 0 0 0.2 0.2 {}
 T {MOA-MOD: 4 more units always on x, about the 1 nA standing current of the filter,} 300 -250 0 0 0.2 0.2 {}
@@ -428,7 +428,7 @@ N 390 400 390 450 {}
 N 390 450 360 450 {}
 C {lab_pin.sym} 360 480 0 0 {name=l11 lab=vssa}
 T {MEN, MEO: thick oxide 4/8 (32 um2 against 7 mV um of VT mismatch), because a thin-oxide copy of the 1 nA rest energy leaks several nA at fast_hot} 80 520 0 0 0.2 0.2 {}
-T {e 0.08 V at rest, 0.19 V at 10 mV (tt)} 80 538 0 0 0.2 0.2 {}
+T {e 0.40 V at 1.06 nA of rest energy (tt)} 80 538 0 0 0.2 0.2 {}
 N 4140 -30 4140 -60 {}
 N 4140 -60 4140 -200 {}
 N 4140 0 4170 0 {}
@@ -514,7 +514,7 @@ N 4420 360 4450 360 {}
 N 4450 360 4450 410 {}
 N 4450 410 4420 410 {}
 T {Current comparator with hysteresis: rising threshold Iu (12 + 2 code) from trim[2:0], falling threshold Iu (8 + code)} 60 -460 0 0 0.25 0.25 {}
-T {at rest (tt, code 3, e 1.8 nA): x and y 1.18 V, stage1 0 V, stage2 1.2 V, det 0 V; rising threshold 4.5 nA} 60 -420 0 0 0.25 0.25 {}
+T {at rest (tt, code 4, e 1.06 nA): x and y 1.19 V, stage1 0 V, stage2 1.2 V, det 0 V; rising threshold 5.2 nA on a 0.25 nA/ms ramp} 60 -420 0 0 0.25 0.25 {}
 T {MSP1-MSP3 8/8 and MSN1-MSN3 1/4: 6 nA starve of each stage, so no} 4060 600 0 0 0.2 0.2 {}
 T {crossbar current while x moves slowly} 4060 618 0 0 0.2 0.2 {}
 T {MIP, MIN: 0.5/0.5 inverters} 4060 644 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-* trim search, rising threshold of each code
+* trim search, rising threshold of each code on a slow ramp
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/trim_pins.spice
@@ -23,8 +23,11 @@ viref iref 0 0.45
 vsquare square_bias 0 0.45
 vfilter filter_bias 0 0.9
 
-* energy ramp of 40 nA per ms from a cascode-like source
-ie vdda e pwl(0 0 2m 80n)
+* energy ramp of 0.25 nA per ms from a cascode-like source. The threshold node
+* slews on the small difference current near the trip, so a ramp reads high by
+* about its slope times that delay: at code 4 (tt) 0.25, 0.5 and 1 nA/ms read
+* 5.20, 5.25 and 5.33 nA, and the earlier 40 nA/ms read 55% high
+ie vdda e pwl(0 0 48m 12n)
 re vdda e 10g
 
 * trim pins from the code
@@ -37,9 +40,9 @@ save v(det)
 foreach value 0 1 2 3 4 5 6 7
   alterparam code = $value
   reset
-  tran 1u 2m
+  tran 20u 48m 0 20u
   meas tran trip when v(det)=0.6 rise=1
-  let threshold_a = trip * 40e-6
+  let threshold_a = trip * 0.25e-6
   echo "threshold_$value = $&threshold_a"
 end
 .endc

@@ -84,7 +84,7 @@ Every bench current source at the nA level has 10 Gohm and 0.1 pF in parallel, w
 
 The worst rectifier margins are at +5 nA (47.9 to 49.5 degrees). At -1 and -5 nA they are 51.0 degrees or more, and from 40 nA up to 300 nA 72.6 degrees or more.
 
-With the whole receiver (`scripts/wake_bench.tcl` on the schematic netlists), the 10 mV frame wakes at tt and slow_cold but not at fast_hot, and the 3 mV frame wakes at none of the three corners. The trim search picks code 0 at every corner, because the energy at 4 mV fell to 4.2 to 6.4 nA. At fast_hot the squarer alone gives about 3.4 nA at its output with both inputs open, so the energy at zero input (4.7 nA into the comparator) sits at the falling threshold and `det` stays high through the off bits. The rectifier's own idle output there is 0.57 nA into each input.
+With the whole receiver, the trim search picks codes 4, 2 and 5 at tt, slow_cold and fast_hot, where E(4 mV) on the drawn core is 5.11, 4.12 and 6.26 nA (`signoff sim` of `wake_10mv` at tt and of `wake_3mv` at slow_cold and fast_hot); every 10 mV frame wakes and no 3 mV frame does. An earlier version picked code 0 everywhere and did not wake at fast_hot, where the squarer alone gave 3.4 nA with both inputs open; that history is in `doc/failures.rst`.
 
 ## Open problems
 
