@@ -52,20 +52,20 @@ The squarer and `rect_mirror` are drawn by one Magic script, `scripts/layout_cor
 
 ## Results
 
-Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit 5d9bad8 on 2026-12-24 (SIGNOFF OPEN on `rubberwake`, SIGNOFF PASS on `rubberwake_core`). An earlier clean-clone run of 0b9092d and a run in the working tree gave the same figures. The squarer and `rect_mirror` are simulated from their extracted layouts, and every other cell from its schematic with junction areas and estimated wire loads. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
+Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit 1a89443 on 2026-12-24 (SIGNOFF OPEN on `rubberwake`, SIGNOFF PASS on `rubberwake_core`). The squarer and `rect_mirror` are simulated from their extracted layouts, and every other cell from its schematic with junction areas and estimated wire loads. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| wake_typical: 10 mV frame latency, end of last bit to `wake` | at most 2000 us | 56.8 us | | | met |
-| wake_10mv: the same at every corner | at most 2000 us | 56.8 us | 87.3 us | −4.3 us | met |
+| wake_typical: 10 mV frame latency, end of last bit to `wake` | at most 2000 us | −4.2 us | | | met |
+| wake_10mv: the same at every corner | at most 2000 us | −4.2 us | −4.3 us | −34.8 us | met |
 | no_wake_3mv: wakes at 3 mV | 0 | 0 | 0 | 0 | met |
 | wake_5mv (stretch, extracted core) | at most 2000 us | −4.3 us | | | met, gates nothing |
 | squarer_law (models configuration) | at most 5 % | 0.87 % | 3.41 % | 0.69 % | met |
 | squarer_law (core configuration, through the mirrors) | at most 5 % | 0.87 % | 3.36 % | 0.64 % | met |
 | gain_spread: sigma/mean of the 10 mV energy, 30 samples | at most 0.10 | 0.098 | | | met |
 | psr_no_toggle: det edges over 0.5 ms of supply ripple | 0 | 0 | 0 | 0 | met |
-| psr_energy: energy shift under supply ripple | at most 10 % | 0.34 % | 0.13 % | 0.41 % | met |
-| idle_current: vdda current at zero input | at most 1.2 uA | 0.765 uA | | | met |
+| psr_energy: energy shift under supply ripple | at most 10 % | 0.34 % | 0.38 % | 0.43 % | met |
+| idle_current: vdda current at zero input | at most 1.2 uA | 0.767 uA | | | met |
 | stability: worst phase margin | at least 45 deg | 48.4 deg | 49.0 deg | 47.9 deg | met |
 | startup: settling after a 10 us ramp, kit nMOS sink | at most 1000 us | 114 us | 109 us | 105 us | met |
 | model_agreement | at most 10 % | | | | not built |
@@ -81,11 +81,11 @@ The project's own rows are below. The rectifier rows run `benches/rectifier_dr4.
 | rectifier_ms_4mv: delivered mean square against the ideal | 0.8 to 1.25 | 0.75 | 0.69 | 0.74 | unmet at 1.08 V, pending |
 | rectifier_ms_10mv: the same at 10 mV | 0.8 to 1.25 | 0.78 | 0.75 | 0.75 | unmet at 1.08 V, pending |
 | gain_spread_settled: energy drift before the window, every sample | at most 1 % | 0.036 % | | | met |
-| psr_energy_settled: energy drift before the window | at most 1 % | 0.22 % | 0.22 % | 0.17 % | met |
-| psr_idle_settled: zero-input energy drift before the ripple | at most 0.1 nA | 0.00002 nA | 0.0009 nA | 0.000002 nA | met |
+| psr_energy_settled: energy drift before the window | at most 1 % | 0.22 % | 0.21 % | 0.24 % | met |
+| psr_idle_settled: zero-input energy drift before the ripple | at most 0.1 nA | 0.00002 nA | 0.0006 nA | 0.000003 nA | met |
 | psr_idle_det_low: det before the ripple at code 0 | at most 0.12 V | 0.0008 V | 0.0001 V | 0.006 V | met |
 
-The trim search picks code 4 at tt, 2 at slow_cold and 6 at fast_hot, with rising thresholds of 4.03, 4.08 and 4.03 mV at the trim conditions (`wake_10mv` output). The latency moves in steps of one clock period (30.5 us), because the correlator matches on the sample that lines its taps up with the bit centres. `det` rises 65 to 68 us after the field comes on and falls 140 to 210 us after it goes off (`det_rise_us`, `det_fall_us`). The fall is later than the plan's 110 us and is listed as `det_fall_timing`. Two planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer. The third, `bias_no_startup` (no start-up device), fails `startup` at slow_cold, where the cell stays dead for the whole 2 ms (sink 0.04 nA). Without the start-up device the cell still starts through leakage at tt (412 us) and fast_hot (118 us), inside the row's limit, so only slow_cold catches it (`signoff sim` of the faulted copy at each corner).
+The trim search reads each code's rising threshold on a 0.25 nA/ms ramp and picks code 4 at tt, 2 at slow_cold and 5 at fast_hot, with rising thresholds of 4.03, 3.89 and 4.04 mV at the trim conditions (`wake_10mv` output). The latency moves in steps of one clock period (30.5 us), because the correlator matches on the sample that lines its taps up with the bit centres. `det` rises 64 to 73 us after the field comes on and falls 106 to 133 us after it goes off (`det_rise_us`, `det_fall_us`). The fall at tt and slow_cold and the rise at fast_hot are later than the plan's 110 us and 70 us, and are listed as `det_fall_timing`. Two planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer. The third, `bias_no_startup` (no start-up device), fails `startup` at slow_cold, where the cell stays dead for the whole 2 ms (sink 0.04 nA). Without the start-up device the cell still starts through leakage at tt (412 us) and fast_hot (118 us), inside the row's limit, so only slow_cold catches it (`signoff sim` of the faulted copy at each corner).
 
 `benches/squarer_dynamic.sp` feeds the drawn squarer with a full-wave rectified 125 kHz current and prints its gain against the law: 0.83, 0.85 and 0.91 at 5, 12 and 30 nA peak at tt (`signoff sim signoff/rubberwake.toml squarer_dynamic --corner tt`, extracted squarer). No row holds it. The shortfall is listed as `squarer_drive_bandwidth`.
 
@@ -103,7 +103,7 @@ This command builds the logic and passes the tests of the law-error measurement,
 
     apt-get update && apt-get install -y tcl make && make all test
 
-`make signoff` runs the models configuration. `.ci/run` does all of this, prints the open items and runs `signoff run` on every configuration in `signoff/`. The last full run of `.ci/run` on a clean clone took 36 minutes (188 CPU minutes) on 8 cores, with the 30-sample frame record sharing the machine throughout.
+`make signoff` runs the models configuration. `.ci/run` does all of this, prints the open items and runs `signoff run` on every configuration in `signoff/`. The last full run of `.ci/run` on a clean clone took 25 minutes (187 CPU minutes) on 8 cores, with nothing else running.
 
 ## Records
 
