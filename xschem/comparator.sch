@@ -11,27 +11,27 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MR l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=MA4A l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MA4B l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=MA4C l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MA4D l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=MA1 l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MA2A l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 0 0 0 {name=MA2B l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=MA3A l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 0 0 0 {name=MA3B l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=MA3C l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MA3D l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 120 0 0 {name=MSA1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 120 0 0 {name=MSA2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -39,27 +39,27 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 120 0 0 {name=MSA3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2580 0 0 0 {name=MB4A l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 0 0 0 {name=MB4B l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2860 0 0 0 {name=MB4C l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MB4D l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3140 0 0 0 {name=MB1 l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3280 0 0 0 {name=MB2A l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3420 0 0 0 {name=MB2B l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3560 0 0 0 {name=MB3A l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 0 0 0 {name=MB3B l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3840 0 0 0 {name=MB3C l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3980 0 0 0 {name=MB3D l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3140 120 0 0 {name=MSB1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3280 120 0 0 {name=MSB2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -115,13 +115,13 @@ C {sg13g2_pr/cap_cpara.sym} 4470 570 0 0 {name=CW4 model=cparasitic C=3f spicepr
 C {sg13g2_pr/cap_cpara.sym} 4200 210 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 4340 210 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MOA l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MOB l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 0 0 0 {name=MOC l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 0 0 0 {name=MOD l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=30u ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 N 220 -30 220 -60 {}
 N 220 -60 220 -200 {}
 N 220 0 250 0 {}
