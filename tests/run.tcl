@@ -450,6 +450,88 @@ check "wake bench: refuses an argument that is not NAME=VALUE" {
     refused $result latency_us
 }
 
+# Check the flow's report reading
+set flow_script [file join $root scripts logic_flow.tcl]
+source $flow_script
+
+proc flow_case {name} {
+    global cases
+    return [file join $cases $name]
+}
+
+check "flow: a known report gives its setup and hold slack" {
+    set result [flow::worst_slack [list slow [flow_case flow_slow.rpt] fast [flow_case flow_slow.rpt]]]
+    same setup [dict get $result setup] 15256.06
+    same hold [dict get $result hold] 0.268
+}
+
+check "flow: the worst setup and the worst hold come from their own corners, in both orders" {
+    foreach order {forward reverse} {
+        set reports [list slow [flow_case flow_setup_worse.rpt] fast [flow_case flow_hold_worse.rpt]]
+        if {$order eq "reverse"} {
+            set reports [list fast [flow_case flow_hold_worse.rpt] slow [flow_case flow_setup_worse.rpt]]
+        }
+        set result [flow::worst_slack $reports]
+        same "setup ($order)" [dict get $result setup] 12.5
+        same "setup corner ($order)" [dict get $result setup_corner] slow
+        same "hold ($order)" [dict get $result hold] -0.05
+        same "hold corner ($order)" [dict get $result hold_corner] fast
+    }
+}
+
+check "flow: one corner is refused" {
+    raises {flow::worst_slack [list slow [flow_case flow_slow.rpt]]} "need at least two corners*"
+}
+
+foreach {label name pattern} {
+    "a missing report" flow_missing.rpt "cannot read*"
+    "a garbled slack" flow_garbled.rpt "*is not a number*"
+    "a report without hold slack" flow_no_hold.rpt "0 \"worst slack min\" lines*"
+    "a report with two hold lines" flow_two_holds.rpt "2 \"worst slack min\" lines*"
+    "an unconstrained design" flow_unconstrained.rpt "*is not a number: \"INF\""
+} {
+    check "flow: refuses $label at either corner" [list apply {{name pattern} {
+        raises {flow::worst_slack [list slow [flow_case $name] fast [flow_case flow_slow.rpt]]} $pattern
+        raises {flow::worst_slack [list slow [flow_case flow_slow.rpt] fast [flow_case $name]]} $pattern
+    }} $name $pattern]
+}
+
+check "flow: a clean route counts the last router and antenna lines" {
+    same violations [flow::route_violations [flow_case flow_route_clean.log]] 0
+}
+
+check "flow: violations left by the router and the antenna check add up" {
+    same violations [flow::route_violations [flow_case flow_route_left.log]] 4
+}
+
+check "flow: a route log without an antenna count or a file is refused" {
+    raises {flow::route_violations [flow_case flow_route_no_antenna.log]} "no ANT-0002*"
+    raises {flow::route_violations [flow_case flow_missing.log]} "cannot read*"
+    raises {flow::route_violations [flow_case flow_slow.rpt]} "no DRT-0199*"
+}
+
+check "flow: total power is read from the Total row" {
+    same power [flow::total_power [flow_case flow_slow.rpt]] 3.9821e-07
+}
+
+check "flow: a Total that is not the sum of its parts, or no Total, is refused" {
+    raises {flow::total_power [flow_case flow_power_sum.rpt]} "*not the sum*"
+    raises {flow::total_power [flow_case flow_setup_worse.rpt]} "0 Total rows*"
+}
+
+check "flow cli: refuses a FLOW_HOME without the flow" {
+    set saved [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : ""}]
+    set env(FLOW_HOME) [file join $scratch noflow]
+    set result [run_script $flow_script]
+    if {$saved eq ""} {
+        unset env(FLOW_HOME)
+    } else {
+        set env(FLOW_HOME) $saved
+    }
+    refused $result setup_slack_ns
+    refused $result route_violations
+}
+
 # Run the logic tests where they exist
 set logic_script [file join $root tests logic run.tcl]
 if {[file exists $logic_script]} {
