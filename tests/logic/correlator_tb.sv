@@ -17,12 +17,7 @@ module correlator_tb;
     logic        wake;
     logic        long_wake;
 
-    int          passed = 0;
-    int          failed = 0;
-    int          rises = 0;
     int          long_rises = 0;
-    realtime     first_rise = 0.0;
-    realtime     last_rise = 0.0;
     realtime     long_first_rise = 0.0;
     realtime     frame_end = 0.0;
     int unsigned seed = 32'd20240611;
@@ -55,29 +50,13 @@ module correlator_tb;
         $fatal(1, "correlator_tb: time-out at 1 s of simulated time");
     end
 
-    // Count rising edges of wake
-    always @(posedge wake) begin
-        if (rises == 0)
-            first_rise = $realtime;
-        last_rise = $realtime;
-        rises++;
-    end
+    `include "wake_checks.svh"
 
     always @(posedge long_wake) begin
         if (long_rises == 0)
             long_first_rise = $realtime;
         long_rises++;
     end
-
-    task automatic report(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("PASS %s: %s", name, detail);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
 
     task automatic clear_counts();
         rises = 0;

@@ -21,11 +21,11 @@ proc finish {} {
 
 # Compile and run one testbench, return its output or an empty string
 proc simulate {name sources} {
-    global work_dir failed
+    global work_dir failed here
     set vvp_file [file join $work_dir $name.vvp]
     file delete -force $vvp_file
     note "compiling $name"
-    if {[catch {exec iverilog -g2012 -Wall -s $name -o $vvp_file {*}$sources 2>@1} log]} {
+    if {[catch {exec iverilog -g2012 -Wall -I $here -s $name -o $vvp_file {*}$sources 2>@1} log]} {
         puts $log
         note "FAIL $name does not compile"
         incr failed
