@@ -57,6 +57,35 @@ The model card names the compiled file as `$ROOT/build/logic/correlator.vvp`, wh
 
     iverilog -g2012 -Wall -s correlator_cosim -o build/logic/correlator.vvp rtl/correlator_cosim.sv rtl/correlator.sv
 
+## Stock flow
+
+`scripts/logic_flow.tcl` takes `rtl/correlator.sv` (top `correlator`, `CODE_BITS` 8) through the kit's stock OpenROAD-flow-scripts under `$FLOW_HOME` on the ihp-sg13g2 platform, on 2 cores. The design's configuration, its SDC and two platform overrides are in `flow/correlator/`. Everything the flow writes goes to `build/flow`, which the script empties before each run. Yosys reads the RTL through `read_slang`.
+
+| setting | value | reason |
+|---|---|---|
+| `CORNERS` | `slow fast` (Liberty at 1.08 V and 125 C, 1.32 V and −40 C) | the flow repairs only one corner otherwise |
+| `HOLD_SLACK_MARGIN` | 0.1 ns | |
+| `DIE_AREA`, `CORE_AREA` | 140 µm square, with a 100 µm core 20 µm inside | the power ring needs a core of at least 100 µm |
+| `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 µm | the Liberty's fanout limit of 8 binds the clock tree too |
+| `MAKE_TRACKS` | Metal1 to Metal5 at 0.48 µm in x and 0.42 µm in y | the platform's tracks miss the cells' grid |
+| `FASTROUTE_TCL` | layer adjustment of 0.3 | |
+| `FILL_CELLS` | `sg13g2_fill_1`, `sg13g2_fill_2` | decap cells break M1.b |
+| `OR_SEED` | 1 | |
+
+The SDC puts a 32.768 kHz clock on `clk` and derates every cell and net delay by 0.95 early and 1.05 late. `det`, `wake_clr` and `rst_n` pass 2-flop synchronizers and `code` is static, so each input has an input delay of at most half a period and at least 0 rather than a false path. `wake` has an output delay of half a period. The worst setup path therefore runs from an input, and its slack is about half a period.
+
+After the flow, `flow/correlator/corner_sta.tcl` loads `6_final.odb` and the flow's extracted `6_final.spef` into OpenROAD once for each corner, with that corner's Liberty alone, and reports the worst setup and hold slack. The script prints the worse of the two corners for each. `route_violations` is the router's last violation count plus the nets that fail the last antenna check in `5_2_route.log`. A third run with the typical Liberty (1.2 V, 25 C) gives the power. It assumes that every input toggles 0.1 times a clock period at a duty of 0.5, carried through the logic by OpenSTA, and the current is that power divided by 1.2 V.
+
+| figure | value | where |
+|---|---|---|
+| `route_violations` | 0 | |
+| `setup_slack_ns` | 15256.06 | slow |
+| `hold_slack_ns` | 0.113 | fast |
+| `logic_power_uw` | 0.231 | typical Liberty |
+| `logic_current_ua` | 0.192 | typical Liberty |
+
+These figures come from `signoff sim signoff/rubberwake.toml logic_flow --corner tt` on commit 45e5d9f. They describe the routed layout with the flow's extracted parasitics. The run took 64 s. Synthesis gives 116 cells, 74 of them flip-flops. Leakage is 55 nW of the typical power, and at the slow Liberty's 125 C it grows to 258 nW. The flow's GDS is not checked with the kit's DRC deck, and no LVS is run, because the flow's `make lvs` fails as installed.
+
 ## Building and running
 
 | command | result |
@@ -64,6 +93,8 @@ The model card names the compiled file as `$ROOT/build/logic/correlator.vvp`, wh
 | `tclsh scripts/build_logic.tcl` | checks the three bridge files, writes `build/logic/correlator.vvp`, fails on an error or a warning |
 | `tclsh tests/logic/run.tcl` | compiles and runs both testbenches in `build/logic/tests`, last line `N passed, N failed` |
 | `signoff sim signoff/rubberwake.toml wake_10mv --corner tt` | runs the receiver with the correlator in `d_cosim`, prints `trim_code`, `latency_us` and `wakes` |
+| `signoff sim signoff/rubberwake.toml logic_flow --corner tt` | runs the stock flow into `build/flow`, prints `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `logic_power_uw` and `logic_current_ua` |
+| `tclsh tests/run.tcl` | includes the tests of the flow's report reading, with their cases in `tests/cases/flow_*` |
 
 In the wake benches, `det` passes through the input of `sg13g2_buf_1`, whose output feeds `correlator_digital`, as the comparator drives it in the receiver.
 
@@ -80,6 +111,7 @@ Each of these slips in a scratch copy of the correlator made the testbench fail:
 | the testbench hung when `wake` never rose | unbounded `wait` | waits with a limit and a 1 s watchdog that stops with `$fatal` |
 | two unknown outputs in the reset test at the first sample | `rst_n` initialised to 0 at time zero gives no falling edge, so the flops were never reset | the reset test starts `rst_n` unknown and then drives it low |
 | co-simulation dead in a second analysis | see below | a co-simulated transient must be the first analysis of its ngspice process |
+| `Unable to bind variable` when the model testbench passed its parameter file to the model | Icarus 13 passes only a literal to a `parameter string` of an instance | `scripts/logic_bench.tcl` gives the path as the macro `MODEL_PARAMETERS` |
 
 ## Limits of the co-simulation
 
