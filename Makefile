@@ -2,7 +2,7 @@
 
 CONFIG := signoff/rubberwake.toml
 
-.PHONY: all netlist logic test wake signoff clean records_startup powerup crossings frames_mismatch
+.PHONY: all netlist logic test wake signoff clean records_startup powerup crossings frames_mismatch model_params records_model
 
 all: netlist logic layout
 
@@ -49,6 +49,14 @@ crossings: all
 # Send the 3 mV and 10 mV frames to 30 mismatch samples
 frames_mismatch: all
 	tclsh scripts/records_frames.tcl
+
+# Fit the model at every corner into model/params_*.txt and doc/records/model_fit.md
+model_params: all
+	tclsh scripts/model_params.tcl
+
+# Record the model's thresholds and wake probability from the committed parameters
+records_model: logic
+	tclsh scripts/records_model.tcl
 
 clean:
 	rm -rf build

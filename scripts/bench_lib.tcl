@@ -62,13 +62,8 @@ proc bench::corner_deck {deck header netlist} {
     return $path
 }
 
-# Run one deck in the run folder and return its log, failing on any ngspice error
-proc bench::simulate {deck} {
-    variable folder
-    set log [file rootname $deck].log
-    puts "[file rootname [file tail $::argv0]]: running [file tail $deck]"
-    cd $folder
-    set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
+# Read a finished run's log, failing on any ngspice error
+proc bench::check_log {deck log status message} {
     set text [bench::read_text $log]
     foreach line [split $text \n] {
         if {[regexp {^\s*(Error|ERROR)\b|[Tt]imestep too small|simulation\(s\) aborted|failed!|^\s*\w+\s*=\s*failed} $line]} {
@@ -79,6 +74,65 @@ proc bench::simulate {deck} {
         bench::fail "[file tail $deck]: ngspice stopped: $message (see $log)"
     }
     return $text
+}
+
+# Run one deck in the run folder and return its log, failing on any ngspice error
+proc bench::simulate {deck} {
+    variable folder
+    set log [file rootname $deck].log
+    puts "[file rootname [file tail $::argv0]]: running [file tail $deck]"
+    cd $folder
+    set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
+    return [bench::check_log $deck $log $status $message]
+}
+
+# Run decks in the run folder, a few at a time, and return their logs in order
+proc bench::simulate_all {decks jobs} {
+    variable folder
+    variable pool
+    cd $folder
+    set pool [dict create next 0 running 0 done 0 decks $decks results {}]
+    while {[dict get $pool running] < $jobs && [bench::start_next]} {}
+    while {[dict get $pool done] < [llength $decks]} {
+        vwait bench::pool
+    }
+    return [lmap deck $decks {
+        lassign [dict get $pool results $deck] log status message
+        bench::check_log $deck $log $status $message
+    }]
+}
+
+proc bench::start_next {} {
+    variable pool
+    set index [dict get $pool next]
+    if {$index >= [llength [dict get $pool decks]]} {
+        return 0
+    }
+    set deck [lindex [dict get $pool decks] $index]
+    set log [file rootname $deck].log
+    puts "[file rootname [file tail $::argv0]]: running [file tail $deck]"
+    set channel [open [list | ngspice -b [file tail $deck] 2>@1] r]
+    set output [open $log w]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list bench::finished $deck $log $channel $output]
+    dict incr pool next
+    dict incr pool running
+    return 1
+}
+
+proc bench::finished {deck log channel output} {
+    variable pool
+    puts -nonewline $output [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $output
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    dict set pool results $deck [list $log $status $message]
+    dict incr pool running -1
+    dict incr pool done
+    bench::start_next
 }
 
 # Fill the @NAME@ placeholders of a template, failing on one that is missing or left over

@@ -450,6 +450,9 @@ check "wake bench: refuses an argument that is not NAME=VALUE" {
     refused $result latency_us
 }
 
+# Check the model fit and the model
+source [file join $root tests model_tests.tcl]
+
 # Run the logic tests where they exist
 set logic_script [file join $root tests logic run.tcl]
 if {[file exists $logic_script]} {
