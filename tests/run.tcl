@@ -532,6 +532,9 @@ check "flow cli: refuses a FLOW_HOME without the flow" {
     refused $result route_violations
 }
 
+# Check the model fit and the model
+source [file join $root tests model_tests.tcl]
+
 # Run the logic tests where they exist
 set logic_script [file join $root tests logic run.tcl]
 if {[file exists $logic_script]} {
