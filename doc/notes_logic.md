@@ -57,6 +57,36 @@ The model card names the compiled file as `$ROOT/build/logic/correlator.vvp`, wh
 
     iverilog -g2012 -Wall -s correlator_cosim -o build/logic/correlator.vvp rtl/correlator_cosim.sv rtl/correlator.sv
 
+## Receiver model testbench
+
+`tests/logic/model_tb.sv` drives the real-number receiver model (`model/rubberwake_model.sv`) through the tank model with the PMIC's levels: `vdda` at 1.2 V, `ibias` at 50 nA, a 32.768 kHz clock, and `trim` at the `trim_code` of `model/params_tt.txt`. The model holds the same `rtl/correlator.sv` that the flow routes. Frames carry the code 0x35 bit 7 first at 4 kbit/s, a 1 as the field on, at 10 mV peak unless the table says otherwise. Each case starts from a reset, waits out the post-reset hold, and starts its frame at its own phase against `clk`. The testbench prints `failures = N` when it finishes, and it stops with no count after 2 s of simulated time.
+
+| case | stimulus | passes when |
+|---|---|---|
+| `wake_10mv` | one frame | `wake` rises once, at most 2000 µs after the last bit ends |
+| `no_wake_3mv` | one frame at 3 mV | no rise |
+| `reversed_code` | 0xAC against the code 0x35 | no rise |
+| `code_zero_*` | code 0x00, with the frames 0x35, 0xAA and 0xFF and with silence | no rise |
+| `rate±2%_phase0` to `3` | bits of 250 µs/1.02 and 250 µs/0.98, four phases against `clk` | one rise within the same limit |
+| `clear_point0` to `4` | a first frame wakes, then `wake_clr` is asserted between 400 µs before and 1750 µs into a second frame, off the clock grid, and released up to 300 µs after that frame ends | `wake` falls while the clear is held, then rises exactly once |
+| `reset_point0`, `1` | `rst_n` low for 2.3 clock periods at 503 µs (after two bits) and 1125 µs into a frame, then a whole frame | no rise from the cut frame, one rise from the next |
+| `wake_100mv` | one frame at 100 mV | one rise within the same limit |
+
+In `clear_point3` and `clear_point4` the second frame matches while the clear is held, so `wake` rises from the kept match after the release. In the other three the frame matches after the release. A reset after the first two bits of 0x35 leaves the cleared register standing in for the code's two leading zeros, so `reset_point0` would wake without the post-reset hold.
+
+`scripts/logic_bench.tcl` compiles the testbench, the model, the tank model and the correlator with `iverilog -g2012 -Wall`, runs `vvp` and prints the count. A warning, an early stop or a missing count fails the script.
+
+| case | result |
+|---|---|
+| `wake_10mv` | latency −49.9 µs |
+| `rate±2%_*` | latency −80.8 to −23.7 µs |
+| `wake_100mv` | latency 64.2 µs |
+| `no_wake_3mv`, `reversed_code`, `code_zero_*` | no rise |
+| `clear_point*` | `wake` falls 63 to 87 µs after the clear and rises once, 1944 to 2373 µs into the second frame |
+| `reset_point*` | no rise from the cut frame, latency −48.2 µs for the next |
+
+These figures come from the model with its typical parameters (`signoff sim signoff/rubberwake.toml logic_bench --corner tt` on commit fb737e6, `failures = 0`, 23 cases in 33 s). The planted fault `correlator_no_reset_hold` zeroes the hold counter at reset. On a patched copy `reset_point0` fails because the cut frame wakes, and the bench prints `failures = 1`.
+
 ## Stock flow
 
 `scripts/logic_flow.tcl` takes `rtl/correlator.sv` (top `correlator`, `CODE_BITS` 8) through the kit's stock OpenROAD-flow-scripts under `$FLOW_HOME` on the ihp-sg13g2 platform, on 2 cores. The design's configuration, its SDC and two platform overrides are in `flow/correlator/`. Everything the flow writes goes to `build/flow`, which the script empties before each run. Yosys reads the RTL through `read_slang`.
@@ -93,6 +123,7 @@ These figures come from `signoff sim signoff/rubberwake.toml logic_flow --corner
 | `tclsh scripts/build_logic.tcl` | checks the three bridge files, writes `build/logic/correlator.vvp`, fails on an error or a warning |
 | `tclsh tests/logic/run.tcl` | compiles and runs both testbenches in `build/logic/tests`, last line `N passed, N failed` |
 | `signoff sim signoff/rubberwake.toml wake_10mv --corner tt` | runs the receiver with the correlator in `d_cosim`, prints `trim_code`, `latency_us` and `wakes` |
+| `signoff sim signoff/rubberwake.toml logic_bench --corner tt` | runs the receiver model testbench in Icarus, prints `failures` |
 | `signoff sim signoff/rubberwake.toml logic_flow --corner tt` | runs the stock flow into `build/flow`, prints `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `logic_power_uw` and `logic_current_ua` |
 | `tclsh tests/run.tcl` | includes the tests of the flow's report reading, with their cases in `tests/cases/flow_*` |
 
