@@ -38,28 +38,11 @@ module model_tb;
     realtime    frame_start = 0.0;
     realtime    frame_end = 0.0;
 
-    rubberwake_tank tank (
-        .amplitude (amplitude),
-        .lcp       (lcp),
-        .lcn       (lcn)
-    );
+    rubberwake_tank tank (.*);
 
     rubberwake_model #(
         .PARAMETERS (`MODEL_PARAMETERS)
-    ) receiver (
-        .vdda     (vdda),
-        .lcp      (lcp),
-        .lcn      (lcn),
-        .ibias    (ibias),
-        .trim     (trim),
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .wake_clr (wake_clr),
-        .code     (code),
-        .iemon    (iemon),
-        .det      (det),
-        .wake     (wake)
-    );
+    ) receiver (.*);
 
     always #(CLOCK_PERIOD / 2.0) clk = !clk;
 
