@@ -85,7 +85,7 @@ In `clear_point3` and `clear_point4` the second frame matches while the clear is
 | `clear_point*` | `wake` falls 63 to 87 µs after the clear and rises once, 1944 to 2373 µs into the second frame |
 | `reset_point*` | no rise from the cut frame, latency −48.2 µs for the next |
 
-These figures come from the model with its typical parameters (`signoff sim signoff/rubberwake.toml logic_bench --corner tt` on commit fb737e6, `failures = 0`, 23 cases in 33 s). The planted fault `correlator_no_reset_hold` zeroes the hold counter at reset. On a patched copy `reset_point0` fails because the cut frame wakes, and the bench prints `failures = 1`.
+These figures come from the model with its typical parameters (`signoff sim signoff/rubberwake.toml logic_bench --corner tt` on commit 71ff1fa, `failures = 0`, 23 cases in 34 s). The planted fault `correlator_no_reset_hold` zeroes the hold counter at reset. On a patched copy `reset_point0` fails because the cut frame wakes, and the bench prints `failures = 1`.
 
 ## Stock flow
 
