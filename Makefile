@@ -2,7 +2,7 @@
 
 CONFIG := signoff/rubberwake.toml
 
-.PHONY: all netlist logic test wake signoff clean records_startup powerup crossings frames_mismatch
+.PHONY: all netlist logic test wake signoff clean records_startup powerup crossings frames_mismatch noise law_error supply_current datasheet_plots
 
 all: netlist logic layout
 
@@ -49,6 +49,23 @@ crossings: all
 # Send the 3 mV and 10 mV frames to 30 mismatch samples
 frames_mismatch: all
 	tclsh scripts/records_frames.tcl
+
+# Estimate the front end's input noise from .noise at every corner
+noise: netlist
+	tclsh scripts/records_noise.tcl
+
+# Record the drawn core's law error at every point of its sweep
+law_error: all
+	tclsh scripts/records_law.tcl
+
+# Draw the datasheet's curves from the record tables into doc, installing gnuplot-nox where gnuplot is missing
+datasheet_plots:
+	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox || (apt-get update && apt-get install -y gnuplot-nox)
+	tclsh scripts/datasheet_plots.tcl
+
+# Record the idle current at tt over the supply and temperature ranges
+supply_current: all
+	tclsh scripts/records_supply.tcl
 
 clean:
 	rm -rf build

@@ -18,8 +18,8 @@ proc law::number {text} {
     return $value
 }
 
-# Read an ngspice wrdata file written as "wrdata FILE iin iout"
-proc law::read_wrdata {path} {
+# Read an ngspice wrdata file written as "wrdata FILE iin iout", each point led by its sweep value if asked
+proc law::read_wrdata {path {with_sweep 0}} {
     if {![file isfile $path] || ![file readable $path]} {
         ::error "cannot read $path"
     }
@@ -48,7 +48,11 @@ proc law::read_wrdata {path} {
         if {abs($scale_iin - $scale_iout) > 1e-9 * max(abs($scale_iin), abs($scale_iout))} {
             ::error "$path:$line_number: sweep values $scale_iin and $scale_iout differ"
         }
-        lappend points [list $iin $iout]
+        if {$with_sweep} {
+            lappend points [list $scale_iin $iin $iout]
+        } else {
+            lappend points [list $iin $iout]
+        }
     }
     return $points
 }
@@ -113,6 +117,15 @@ proc law::error {points iref} {
     return [dict create error_pct [expr {100.0 * $error_fraction}] gain $gain \
                 worst_iin [lindex $worst 0] points [llength $points] \
                 iin_low $iin_low iin_high $iin_high iref $iref_value]
+}
+
+# Give each point's deviation from the normalized law in percent of it, as law::error weighs the worst
+proc law::point_errors {points iref} {
+    set gain [dict get [law::error $points $iref] gain]
+    return [lmap point $points {
+        lassign $point iin iout
+        expr {100.0 * ($iout * $iref / ($iin * $iin) / $gain - 1.0)}
+    }]
 }
 
 # Run from the command line

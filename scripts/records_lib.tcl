@@ -82,10 +82,14 @@ proc records::quote {word} {
     return "'[string map [list ' '\\''] $word]'"
 }
 
-# Run jobs of {label folder environment command}, two at a time, each logging to folder/run.log
+# Run jobs of {label folder environment command}, two at a time, each logging to folder/run.log with its CPU time
 proc records::run {jobs} {
     variable root
     variable parallel
+    set timer /usr/bin/time
+    if {![file executable $timer]} {
+        records::fail "$timer is missing, so the runs' CPU time cannot be read"
+    }
     set results [dict create]
     set queue $jobs
     while {[llength $queue] > 0} {
@@ -103,6 +107,7 @@ proc records::run {jobs} {
             foreach {name value} $environment {
                 lappend words [records::quote "$name=$value"]
             }
+            lappend words $timer -f [records::quote "cpu_user_s = %U\ncpu_system_s = %S"]
             foreach word $command {
                 lappend words [records::quote $word]
             }
@@ -128,6 +133,22 @@ proc records::run {jobs} {
     return $results
 }
 
+# Add up the CPU seconds of every job in a result of records::run
+proc records::cpu_seconds {results} {
+    set total 0.0
+    dict for {label result} $results {
+        set text [lindex $result 1]
+        foreach name {cpu_user_s cpu_system_s} {
+            set value [records::figure $text $name]
+            if {$value eq ""} {
+                records::fail "$label: no $name line in its log"
+            }
+            set total [expr {$total + $value}]
+        }
+    }
+    return $total
+}
+
 # Read a figure written as name = value, or an empty string
 proc records::figure {text name} {
     set value ""
@@ -148,9 +169,9 @@ proc records::figures {text names} {
 }
 
 # Write a record table in Markdown with its command and date
-proc records::table {path title intro command header rows} {
+proc records::table {path title intro command header rows {source "the schematics"}} {
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-    set lines [list "# $title" "" $intro "" "Made by `$command` on $date from the schematics." ""]
+    set lines [list "# $title" "" $intro "" "Made by `$command` on $date from $source." ""]
     lappend lines "| [join $header { | }] |"
     lappend lines "|[string repeat {---|} [llength $header]]"
     foreach row $rows {

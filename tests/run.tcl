@@ -250,15 +250,53 @@ check "law: a nan field is refused" {
     raises {law::read_wrdata $path} "*not a number*"
 }
 
-check "law: unequal sweep columns are refused" {
-    set path [file join $scratch columns.dat]
+# Write exact-law rows as "sweep iin sweep iout", each column scaled by its factor
+proc scaled_law_file {name factors} {
+    global scratch
+    lassign $factors first second third fourth
+    set path [file join $scratch $name]
     set channel [open $path w]
     foreach point [exact_points 5 40 36] {
         lassign $point iin iout
-        puts $channel " $iin $iin [expr {$iin * 1.01}] $iout"
+        puts $channel " [expr {$first * $iin}] [expr {$second * $iin}] [expr {$third * $iin}] [expr {$fourth * $iout}]"
     }
     close $channel
+    return $path
+}
+
+check "law: unequal sweep columns are refused" {
+    set path [scaled_law_file columns.dat {1 1 1.01 1}]
     raises {law::read_wrdata $path} "*sweep values*differ"
+}
+
+check "law points: the bent law at 4% gives +4% at 5 nA and -4% at 40 nA" {
+    set points [law::read_wrdata [file join $cases law_bend4.dat]]
+    set errors [law::point_errors $points $iref]
+    same count [llength $errors] 36
+    near "error at 5 nA" [lindex $errors 0] 4.0 1e-9
+    near "error at 40 nA" [lindex $errors end] -4.0 1e-9
+}
+
+check "law points: the largest point error is the law error in both orders" {
+    foreach name {p3_m5 m5_p3} {
+        foreach order {up down} {
+            set points [law::read_wrdata [file join $cases law_ends_${name}_$order.dat]]
+            set largest [tcl::mathfunc::max {*}[lmap error [law::point_errors $points $iref] {expr {abs($error)}}]]
+            near "$name $order" $largest [dict get [law::error $points $iref] error_pct] 1e-9
+        }
+    }
+}
+
+check "law points: the sweep value leads each point when asked, apart from the measured Iin" {
+    set path [scaled_law_file sweep.dat {1 1.02 1 1.0404}]
+    set points [law::read_wrdata $path 1]
+    same "first sweep value" [lindex $points 0 0] 5e-09
+    near "first measured Iin" [lindex $points 0 1] 5.1e-9 1e-21
+    same "plain form" [lindex [law::read_wrdata $path] 0] [lrange [lindex $points 0] 1 2]
+}
+
+check "law points: a garbled file is refused" {
+    raises {law::point_errors [law::read_wrdata [file join $cases law_garbled.dat]] $iref} "*law_garbled.dat:*"
 }
 
 # Check the command-line form
@@ -448,6 +486,152 @@ check "wake bench: refuses a trim code out of range" {
 check "wake bench: refuses an argument that is not NAME=VALUE" {
     set result [run_script [file join $root scripts wake_bench.tcl] 10 ibias_current]
     refused $result latency_us
+}
+
+# Check the noise arithmetic
+source [file join $root scripts noise_estimate.tcl]
+
+proc spectrum {name} {
+    global cases
+    return [noise::read_spectrum [file join $cases $name]]
+}
+
+check "noise: flat 2 pA/rtHz over 20 kHz gives 2 pA times sqrt(20 kHz)" {
+    set points [spectrum noise_flat.dat]
+    same points [llength $points] 11
+    near density [noise::density_at $points 125e3] 2e-12 1e-24
+    near "rms on the grid" [noise::rms $points 115e3 135e3] [expr {2e-12 * sqrt(20e3)}] 1e-20
+    near "rms off the grid" [noise::rms $points 112.5e3 132.5e3] [expr {2e-12 * sqrt(20e3)}] 1e-20
+}
+
+check "noise: a power ramp is integrated and interpolated in power" {
+    set points [spectrum noise_ramp.dat]
+    near rms [noise::rms $points 105e3 145e3] [expr {sqrt(5e-20)}] 1e-18
+    near density [noise::density_at $points 125e3] [expr {sqrt(1.25) * 1e-12}] 1e-20
+    near "density at the low end" [noise::density_at $points 100e3] 1e-12 1e-20
+}
+
+check "noise: a band beyond the sweep or an empty band is refused" {
+    set points [spectrum noise_flat.dat]
+    raises {noise::rms $points 95e3 125e3} "*outside the sweep*"
+    raises {noise::rms $points 125e3 155e3} "*outside the sweep*"
+    raises {noise::rms $points 125e3 125e3} "*is empty"
+    raises {noise::density_at $points 99e3} "*outside the sweep*"
+}
+
+check "noise: referring to the tank multiplies by the tank gain over the output gain" {
+    near "tank figure" [noise::to_tank 1e-12 5e-5 20] 4e-7 1e-19
+    near "swapped gains" [noise::to_tank 1e-12 20 5e-5] 2.5e-18 1e-30
+    raises {noise::to_tank 1e-12 0 20} "the output gain must be*"
+    raises {noise::to_tank 1e-12 5e-5 abc} "the tank gain must be*"
+}
+
+foreach {label name pattern} {
+    "a missing file" noise_missing.dat "couldn't open*"
+    "a garbled density" noise_garbled.dat "*not a number*"
+    "a negative density" noise_negative.dat "*is not positive"
+    "falling frequencies" noise_falling.dat "*does not rise"
+    "three columns" noise_three_columns.dat "*expected frequency and density*"
+} {
+    check "noise: refuses $label" [list raises [list spectrum $name] $pattern]
+}
+
+check "noise: ngspice's resistor spectrum integrates to 4kTRB" {
+    set folder [file join $scratch noise]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b [file join $cases wrdata_noise.cir] > ngspice.log 2>@1} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed: $message"
+    }
+    set points [noise::read_spectrum [file join $folder wrdata_noise.dat]]
+    same points [llength $points] 101
+    set expected [expr {sqrt(4 * 1.380649e-23 * 300.15 * 100e3 * 30e3)}]
+    near rms [noise::rms $points 110e3 140e3] $expected [expr {1e-5 * $expected}]
+}
+
+# Run the resistor deck on plain resistors, one of them with half its resistance noiseless
+check "noise deck: the resistor ratio is 1 for a plain resistor and 0.5 for half a noisy one" {
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set folder [file join $scratch noise_deck]
+    file mkdir $folder
+    set stubs [join {
+        ".temp 27"
+        ".subckt rppd 1 2 bn w=1 l=1 b=0"
+        "r1 1 2 100k"
+        ".ends"
+        ".subckt rhigh 1 2 bn w=1 l=1 b=0"
+        "r1 1 m 50k"
+        "r2 m 2 50k noisy=0"
+        ".ends"
+    } \n]
+    set text [bench::read_text [file join $root benches noise_resistor.sp]]
+    if {[regsub -line {^\.lib cornerRES\.lib res_typ$} $text $stubs text] != 1} {
+        error "no .lib line to replace in noise_resistor.sp"
+    }
+    bench::write_text [file join $folder deck.sp] $text
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp > deck.log 2>@1} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed: $message"
+    }
+    set log [bench::read_text [file join $folder deck.log]]
+    foreach {name expected} {rppd_noise_ratio 1.0 rhigh_noise_ratio 0.5 rppd_ohm 100e3 rhigh_ohm 100e3} {
+        if {![regexp -line "^$name = (\\S+)" $log -> value]} {
+            error "no $name in the log"
+        }
+        near $name $value $expected [expr {1e-4 * $expected}]
+    }
+}
+
+# Check the datasheet plots' table reader
+source [file join $root scripts datasheet_plots.tcl]
+
+check "plot table: named columns are read from the first table in the order asked" {
+    set path [file join $cases table_known.md]
+    same "y then x" [plots::read_table $path {y_na x_v}] {{0.75 1.2} {-0.25 1.08}}
+    same "x then y" [plots::read_table $path {x_v y_na}] {{1.2 0.75} {1.08 -0.25}}
+}
+
+foreach {label name columns pattern} {
+    "a missing column" table_known.md {x_v z_na} "*has no column \"z_na\"*"
+    "a text column" table_known.md {label} "*column label: not a number*"
+    "a garbled cell" table_garbled.md {x_v y_na} "*table_garbled.md:6: column y_na: not a number*"
+    "a short row" table_short_row.md {x_v} "*table_short_row.md:6: 1 cells*"
+    "a file without a table" table_none.md {x_v} "*holds no pipe table"
+    "a missing file" table_missing.md {x_v} "couldn't open*"
+} {
+    check "plot table: refuses $label" [list raises [list plots::read_table [file join $cases $name] $columns] $pattern]
+}
+
+check "plot curves: rows split by group in both orders, each sorted by x" {
+    set rows {{1.08 0 0.70} {1.2 0 0.75} {1.08 70 0.90} {1.2 70 0.95}}
+    set expected {{0 C} {{1.08 0.70} {1.2 0.75}} {70 C} {{1.08 0.90} {1.2 0.95}}}
+    same "ascending" [plots::by_group $rows "%g C"] $expected
+    same "descending" [plots::by_group [lreverse $rows] "%g C"] [list {70 C} {{1.08 0.90} {1.2 0.95}} {0 C} {{1.08 0.70} {1.2 0.75}}]
+}
+
+check "plot curves: rows split by column keep x from the first" {
+    same curves [plots::by_column {{5 0.5 3.3} {40 -0.5 -3.3}} {tt slow_cold}] {tt {{5 0.5} {40 -0.5}} slow_cold {{5 3.3} {40 -3.3}}}
+}
+
+foreach {name columns} {
+    energy_amplitude {amplitude_mv transistors_na model_na}
+    threshold_trim {code tt_mv slow_cold_mv fast_hot_mv}
+} {
+    check "plot table: the test table $name.md reads in full" [list apply {{name columns} {
+        global cases
+        set rows [plots::read_table [file join $cases datasheet $name.md] $columns]
+        if {[llength $rows] < 5} {
+            error "[llength $rows] rows"
+        }
+    }} $name $columns]
 }
 
 # Run the logic tests where they exist
