@@ -2,7 +2,7 @@
 
 CONFIG := signoff/rubberwake.toml
 
-.PHONY: all netlist logic test wake signoff clean records_startup powerup crossings frames_mismatch noise law_error supply_current datasheet_plots
+.PHONY: all netlist logic test wake signoff clean records_startup powerup crossings frames_mismatch records_strong noise law_error supply_current datasheet_plots
 
 all: netlist logic layout
 
@@ -49,6 +49,10 @@ crossings: all
 # Send the 3 mV and 10 mV frames to 30 mismatch samples
 frames_mismatch: all
 	tclsh scripts/records_frames.tcl
+
+# Send the 20 to 100 mV frames at every corner
+records_strong: all
+	tclsh scripts/records_strong.tcl
 
 # Estimate the front end's input noise from .noise at every corner
 noise: netlist
