@@ -2,7 +2,8 @@
 
 CONFIG := signoff/rubberwake.toml
 
-.PHONY: all netlist logic test wake signoff clean records_startup powerup crossings frames_mismatch model_params records_model
+.PHONY: all netlist logic test wake signoff clean records_startup powerup crossings frames_mismatch
+.PHONY: model_params records_model records_strong noise law_error supply_current datasheet_plots
 
 all: netlist logic layout
 
@@ -57,6 +58,27 @@ model_params: all
 # Record the model's thresholds and wake probability from the committed parameters
 records_model: logic
 	tclsh scripts/records_model.tcl
+
+# Send the 20 to 100 mV frames at every corner
+records_strong: all
+	tclsh scripts/records_strong.tcl
+
+# Estimate the front end's input noise from .noise at every corner
+noise: netlist
+	tclsh scripts/records_noise.tcl
+
+# Record the drawn core's law error at every point of its sweep
+law_error: all
+	tclsh scripts/records_law.tcl
+
+# Draw the datasheet's curves from the record tables into doc, installing gnuplot-nox where gnuplot is missing
+datasheet_plots:
+	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox || (apt-get update && apt-get install -y gnuplot-nox)
+	tclsh scripts/datasheet_plots.tcl
+
+# Record the idle current at tt over the supply and temperature ranges
+supply_current: all
+	tclsh scripts/records_supply.tcl
 
 clean:
 	rm -rf build
