@@ -79,7 +79,7 @@ module rubberwake_model #(
     real pair_tank [0:2];
     real pair_current [0:2];
     real pair_gain_vdd, pair_gain_temp, pair_tail_exponent;
-    real rect_gain, rect_gain_vdd, rect_gain_temp, rect_dead;
+    real rect_gain, rect_gain_vdd, rect_gain_temp, rect_dead, rect_dead_vdd, rect_dead_temp;
     real square_level [0:2];
     real square_gain [0:2];
     real square_gain_vdd, square_gain_temp;
@@ -105,6 +105,8 @@ module rubberwake_model #(
         rect_gain_vdd      = lookup("rect_gain_per_v");
         rect_gain_temp     = lookup("rect_gain_per_c");
         rect_dead          = lookup("rect_dead_a");
+        rect_dead_vdd      = lookup("rect_dead_a_per_v");
+        rect_dead_temp     = lookup("rect_dead_a_per_c");
         square_level[0]    = lookup("square_peak_0_a");
         square_level[1]    = lookup("square_peak_1_a");
         square_level[2]    = lookup("square_peak_2_a");
@@ -200,6 +202,7 @@ module rubberwake_model #(
     end
 
     task automatic update;
+        real dead;
         real load;
         real charge;
         real decay;
@@ -218,10 +221,12 @@ module rubberwake_model #(
         // Pair: the measured transfer, following the tail to a power
         pair_out = pair_transfer(lcp - lcn) * drift(pair_gain_vdd, pair_gain_temp) * $pow(bias, pair_tail_exponent);
 
-        // Rectifier: class B with a dead band, gain fitted to the delivered mean square
+        // Rectifier: class B with a dead band, both fitted to the delivered mean square
+        dead = bias * (rect_dead + rect_dead_vdd * (vdda - NOMINAL_VDD) + rect_dead_temp * (TEMPERATURE - NOMINAL_TEMP));
+        if (dead < 0.0)
+            dead = 0.0;
         rectified = rect_gain * drift(rect_gain_vdd, rect_gain_temp)
-                  * ((pair_out > rect_dead) ? pair_out - rect_dead
-                   : (pair_out < -rect_dead) ? -pair_out - rect_dead : 0.0);
+                  * ((pair_out > dead) ? pair_out - dead : (pair_out < -dead) ? -pair_out - dead : 0.0);
 
         // Squarer: Iin^2 / Iref at its dynamic gain
         decay = $exp(-STEP_NS / PEAK_HOLD_NS);

@@ -27,7 +27,7 @@ set nominal_temp 27
 # depends on the pair that drives it. The squarer runs second, on the rectifier's fitted shape.
 set nominal_pairs {pair {xpair4 4m xpair10 10m xpair100 100m}}
 set nominal_squarers {square {xsquare5 5n xsquare12 12n xsquare30 30n}}
-set drift_pairs {pair {xpair10 10m}}
+set drift_pairs {pair {xpair4 4m xpair10 10m}}
 set drift_squarers {square {xsquare12 12n}}
 set jobs 3
 set step 50n
@@ -172,9 +172,28 @@ foreach {name vdd temp} $drift_conditions {
 proc figure_at {condition name} {
     return [dict get $::blocks $condition $name]
 }
+proc rect_fit_at {condition} {
+    return [fit::rectifier [figure_at $condition pair_xpair4] [figure_at $condition ratio_xpair4] \
+        [figure_at $condition pair_xpair10] [figure_at $condition ratio_xpair10]]
+}
+proc rect_gain_at {condition} {
+    return [lindex [rect_fit_at $condition] 0]
+}
+proc rect_dead_at {condition} {
+    return [lindex [rect_fit_at $condition] 1]
+}
+proc pair_gain_at {condition} {
+    return [expr {[figure_at $condition pair_xpair10] / [figure_at $condition tank_xpair10]}]
+}
+proc threshold_at {condition} {
+    if {$condition eq "nominal"} {
+        return [lindex [dict get $::thresholds nominal] $::threshold_drift_code]
+    }
+    return [lindex [dict get $::thresholds $condition] 0]
+}
+
 if {[catch {
-    lassign [fit::rectifier [figure_at nominal pair_xpair4] [figure_at nominal ratio_xpair4] \
-        [figure_at nominal pair_xpair10] [figure_at nominal ratio_xpair10]] rect_gain rect_dead
+    lassign [rect_fit_at nominal] rect_gain rect_dead
 } message]} {
     bench::fail "rectifier fit: $message"
 }
@@ -193,20 +212,6 @@ foreach {name vdd temp} $drift_conditions {
 }
 
 # Fit each block at the trim conditions
-proc rect_gain_at {condition} {
-    set peak [figure_at $condition pair_xpair10]
-    return [expr {sqrt([figure_at $condition ratio_xpair10] / [fit::dead_band_ratio [expr {$::rect_dead / $peak}]])}]
-}
-proc pair_gain_at {condition} {
-    return [expr {[figure_at $condition pair_xpair10] / [figure_at $condition tank_xpair10]}]
-}
-proc threshold_at {condition} {
-    if {$condition eq "nominal"} {
-        return [lindex [dict get $::thresholds nominal] $::threshold_drift_code]
-    }
-    return [lindex [dict get $::thresholds $condition] 0]
-}
-
 if {[catch {
     # Scale the model's tank input as the receiver loads the bench's tank
     set loading [expr {[figure_at nominal tank_xpair10] / 0.010}]
@@ -225,6 +230,10 @@ if {[catch {
         dict set drifts ${parameter}_per_v [fit::slope [{*}$getter low_supply] [{*}$getter high_supply] 1.08 1.32 $nominal]
         dict set drifts ${parameter}_per_c [fit::slope [{*}$getter cold] [{*}$getter hot] 0 70 $nominal]
     }
+
+    # Take the dead band's drift in amperes, since it may be zero at 1.2 V and 27 C
+    dict set drifts rect_dead_a_per_v [fit::slope [rect_dead_at low_supply] [rect_dead_at high_supply] 1.08 1.32 1]
+    dict set drifts rect_dead_a_per_c [fit::slope [rect_dead_at cold] [rect_dead_at hot] 0 70 1]
 } message]} {
     bench::fail "fit: $message"
 }

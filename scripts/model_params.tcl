@@ -16,10 +16,13 @@ set columns {}
 foreach corner $corners {
     records::say "signoff sim model at $corner"
     cd $root
-    if {[catch {exec signoff sim signoff/rubberwake.toml model --corner $corner 2>@1} output]} {
+    # signoff sim exits non-zero when a row misses at this corner, so the bench's own outputs decide
+    catch {exec signoff sim signoff/rubberwake.toml model --corner $corner 2>@1} output
+    if {[regexp {exited with|not measured} $output]} {
         records::fail "the model bench failed at $corner:\n$output"
     }
-    set source [file join $root build signoff rubberwake.sim.model spec model $corner params.txt]
+    set run [file join $root build signoff rubberwake.sim.model spec model $corner]
+    set source [file join $run params.txt]
     if {![file readable $source]} {
         records::fail "no parameter file at $source"
     }
@@ -30,7 +33,8 @@ foreach corner $corners {
     records::write_text [file join $root model params_$corner.txt] $text
     records::say "wrote model/params_$corner.txt"
 
-    # Keep the bench's figures for the table
+    # Keep the bench's figures for the table, from its own log
+    set output [records::read_text [file join $run command.log]]
     set values {}
     foreach name $shown {
         set value [records::figure $output $name]

@@ -163,3 +163,36 @@ foreach corner $corners {
 write_table wake_amplitude.md "Wake probability and latency against amplitude" \
     "The code 0x35 at 4 kbit/s, sent at eight start phases against the 32.768 kHz clock, at 1.2 V and 27 C with each corner's trimmed code. The probability is the share of the eight frames that raised `wake` once. The latency runs from the end of the last bit to the rising edge of `wake`. The model has no offset servo and no clipping, so it does not show the transistor receiver's failures at strong fields (doc/records/strong_field.md)." \
     $header $rows
+
+# Energy against amplitude at tt, transistors through signoff sim and the model at the same tank amplitudes
+set energy_amplitudes {2 3 4 5 7 10 15 20 30}
+records::say "signoff sim energy_amplitude at tt"
+cd $root
+catch {exec signoff sim signoff/rubberwake.toml energy_amplitude --corner tt \
+    --at amplitude=[join [lmap amplitude $energy_amplitudes {string cat $amplitude m}] ,] 2>@1} output
+set transistors [dict create]
+foreach amplitude $energy_amplitudes {
+    set log [file join $root build signoff rubberwake.sim.energy_amplitude spec energy_amplitude \
+        tt_amplitude_${amplitude}m run.log]
+    if {![file readable $log]} {
+        records::fail "no run at $amplitude mV ($log):\n$output"
+    }
+    set value [records::figure [records::read_text $log] energy_na]
+    if {$value eq ""} {
+        records::fail "the run at $amplitude mV printed no energy_na (see $log)"
+    }
+    dict set transistors $amplitude $value
+}
+set code [expr {int([parameter tt trim_code])}]
+foreach amplitude $energy_amplitudes {
+    queue energy_$amplitude tt 27 [list +mode=steady +vdd=1.2 +trim=$code +amplitude_mv=$amplitude]
+}
+set outputs [run_queue]
+set rows {}
+foreach amplitude $energy_amplitudes {
+    lappend rows [list $amplitude [dict get $transistors $amplitude] \
+        [format %.4g [expr {[figure_of $outputs energy_$amplitude energy_a] * 1e9}]]]
+}
+write_table energy_amplitude.md "Energy against input amplitude" \
+    "The filtered energy at the comparator's input for a steady carrier at tt, 1.2 V and 27 C, from the transistor front end (`benches/energy_amplitude.sp` through `signoff sim`, the squarer and rect_mirror extracted and every other cell from its schematic) and from the model with `model/params_tt.txt`." \
+    {amplitude_mv transistors_na model_na} $rows

@@ -108,6 +108,15 @@ check "model: a 6 nA dead band takes the closed-form share of the mean square" {
     near energy [model_figure $output energy_a] $expected [expr {0.01 * $expected}]
 }
 
+check "model: the dead band's supply slope widens it at 1.32 V and narrows it at 1.08 V" {
+    set high [model_figure [run_model_case params_dead_supply.txt {+mode=steady +vdd=1.32 +trim=4 +amplitude_mv=10}] energy_a]
+    set low [model_figure [run_model_case params_dead_supply.txt {+mode=steady +vdd=1.08 +trim=4 +amplitude_mv=10}] energy_a]
+    set expected_high [expr {1e-9 + 45e-9 * [fit::dead_band_ratio [expr {7.2 / 30}]]}]
+    set expected_low [expr {1e-9 + 45e-9 * [fit::dead_band_ratio [expr {4.8 / 30}]]}]
+    near "at 1.32 V" $high $expected_high [expr {0.01 * $expected_high}]
+    near "at 1.08 V" $low $expected_low [expr {0.01 * $expected_low}]
+}
+
 check "model: the pair's supply slope raises the energy at 1.32 V and lowers it at 1.08 V" {
     set high [model_figure [run_model_case params_supply.txt {+mode=steady +vdd=1.32 +trim=4 +amplitude_mv=10}] energy_a]
     set low [model_figure [run_model_case params_supply.txt {+mode=steady +vdd=1.08 +trim=4 +amplitude_mv=10}] energy_a]
