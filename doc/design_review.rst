@@ -39,7 +39,7 @@ Findings of the first review
      - With 15 nA at 10 mV the squarer decided at 4 to 7 nA, where its pole sat near the 250 kHz fundamental, and the dynamic gain was 13% under the DC gain.
      - serious
      - 30 nA at 10 mV, a compensated drive whose phase margin is measured at 5 and 40 nA, and a model gain taken from a rectified transient.
-     - ``stability`` (``pm_square_deg``); model pending (``model``)
+     - ``stability`` (``pm_square_deg``); the ``model`` bench, whose squarer gain comes from a transient with the rectifier's output shape, and ``model_agreement``
    * - DR-6
      - An inversion coefficient of 0.1 at 160 nA gave 5.5% law error after normalization.
      - serious
@@ -48,13 +48,13 @@ Findings of the first review
    * - DR-7
      - Taps every 8 samples slide 41 us over a frame, so strong fields with a long ring-down were missed from about 50 mV.
      - serious
-     - Taps at round(8.192 j). The datasheet will state the strongest field that decodes.
-     - logic testbench at +-2% bit rate; frames at 50 and 100 mV pending (``strong_field_frames``)
+     - Taps at round(8.192 j). The datasheet states the strongest field that decodes.
+     - ``logic_bench`` (bit rates off by +-2% at several phases); ``make records_strong`` (``doc/records/strong_field.md``)
    * - DR-8
      - A clear right after ``wake`` was set again by the same frame, and code 0x00 matched silence.
      - moderate
      - ``wake`` sets only on a new match, a set starts a 64-sample hold, and code 0x00 never wakes.
-     - ``tests/logic/correlator_tb.sv``
+     - ``tests/logic/correlator_tb.sv``; ``logic_bench`` (clears at several points of a second frame, code 0x00, reset in mid-frame) and the fault ``correlator_no_reset_hold``
    * - DR-9
      - A gain range of 18 in energy against a trim span of 1.9 let a high-gain corner wake at 3 mV.
      - moderate
@@ -139,8 +139,8 @@ Findings of the review of the revised plan
    * - DR-15
      - The energy over the threshold follows the master current to the power -0.65, so an error in the PMIC's 50 nA moves the threshold untrimmed.
      - moderate
-     - The datasheet will state 50 nA +-10% over 0 to 70 C for ``ibias``. The wake frames are sent with 45 nA and 55 nA at every corner.
-     - ``make crossings`` (``doc/records/crossings.md``)
+     - The datasheet states 50 nA +-10% over 0 to 70 C for ``ibias``. The wake frames are sent with 45 nA and 55 nA at every corner, and the model's threshold is recorded at both limits.
+     - ``make crossings`` (``doc/records/crossings.md``); ``make records_model`` (``doc/records/threshold_conditions.md``)
 
 Repairs after the first transistor-level cut
 --------------------------------------------

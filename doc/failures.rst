@@ -221,3 +221,29 @@ Time step too small
 
 Trim range off centre
    With a 4 nA comparator reference the trim search chose code 7, the top of the range, at tt. The reference is now 6 nA, and the search picks code 4 at tt and slow_cold.
+
+Strong fields
+-------------
+
+Frames above 30 mV do not decode
+   The 50 mV and 100 mV frames fail at every corner and the 30 mV frame at slow_cold (``make records_strong``, schematics). The rectifier's two halves clip at different currents, and the offset servo takes the unequal clipping as an offset and holds it after the field. In a copy of the tt frames with the servo node saved (outside the project), that node moved by 260 mV at 100 mV against 8 mV at 20 mV, and the energy stayed at 28 to 42 nA through the off bits against about 1.3 nA at rest, so ``det`` never fell. At 30 mV at slow_cold ``det`` falls 251 us after the field, longer than one 250 us off bit. The fix, an envelope-held servo with equal bounds on both halves and a damper or AGC for the tank's ring-down, is not built, and the item stands in ``signoff/pending`` as ``strong_field_decode``.
+
+Receiver model
+--------------
+
+Each failure below was met while the model was fitted at tt, by ``signoff sim signoff/rubberwake.toml model --corner tt`` with the extracted squarer and rect_mirror.
+
+Rectifier fitted on an ideal current drive
+   The first fit took the rectifier's delivered mean square from the ideal current drive of ``benches/rectifier_dr4.sp``, which gave 0.88 of the ideal at 30 nA peak. A run of the front end at 10 mV with ammeters on the mirror outputs (tt, outside the project) gave 0.75 there, so that fit could not bring the model within 10%. The rectifier is now fitted in its place behind the pair, the tank and its own bias generator, at 4 and 10 mV.
+
+Pair fitted as a tanh
+   A tanh through the 10 mV and 100 mV peaks of the pair (32.3 and 210 nA) gives 16.2 nA at 5 mV, 5% under the 17.1 nA that the same block run measured, because the pair's chord gain already falls between 5 and 10 mV, long before the tail limits it. The model now interpolates the chord gain between the measured peaks at 4, 10 and 100 mV.
+
+Squarer gain from a pure rectified sine
+   With the squarer's dynamic gain taken from a full-wave rectified sine, the model read 10.7% above the transistors at 5 mV and 9.3% at 10 mV. The rectifier's output has a dead band around each zero crossing, whose sharp edges the squarer's drive follows less well (gain 0.79 against 0.85 at 12 nA). The squarer bench is now fed with the rectifier's fitted shape, and the model reads 6.7% and 6.2% above the transistors.
+
+Dead band held over supply and temperature
+   With the dead band fitted only at 1.2 V and 27 C, the model read 15.6% above the transistors at 5 mV at slow_cold (ss, 1.08 V, 0 C), where the rectifier's dead band widens at the low supply. The dead band is now fitted at each drift point as well, and it drifts in amperes per volt and per degree. The model then reads 13.7% above the transistors at 5 mV at slow_cold and 5.4% at fast_hot (``make model_params``). The agreement row holds at the typical corner only, where the model reads 6.7%, so the slow corner's figure is stated in the datasheet and not mended.
+
+Model high at strong fields
+   Without bounds on the rectifier's halves, the model's energy at a steady 30 mV carrier at tt was 285 nA against 188 nA from the transistors (``make records_model``). Each half now stops at its peak measured at 100 mV in the model bench (116 nA and 70 nA at tt, with I1 − I2 positive and negative), which brings the model to 270 nA, still 43% high: the front end compresses between 20 and 30 mV, before either half reaches those bounds. The model holds only at 5 and 10 mV, where ``model_agreement`` is taken, and the datasheet states the 20 and 30 mV figures.

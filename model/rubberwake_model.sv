@@ -80,6 +80,7 @@ module rubberwake_model #(
     real pair_current [0:2];
     real pair_gain_vdd, pair_gain_temp, pair_tail_exponent;
     real rect_gain, rect_gain_vdd, rect_gain_temp, rect_dead, rect_dead_vdd, rect_dead_temp;
+    real rect_bound_plus, rect_bound_minus;
     real square_level [0:2];
     real square_gain [0:2];
     real square_gain_vdd, square_gain_temp;
@@ -107,6 +108,8 @@ module rubberwake_model #(
         rect_dead          = lookup("rect_dead_a");
         rect_dead_vdd      = lookup("rect_dead_a_per_v");
         rect_dead_temp     = lookup("rect_dead_a_per_c");
+        rect_bound_plus    = lookup("rect_bound_plus_a");
+        rect_bound_minus   = lookup("rect_bound_minus_a");
         square_level[0]    = lookup("square_peak_0_a");
         square_level[1]    = lookup("square_peak_1_a");
         square_level[2]    = lookup("square_peak_2_a");
@@ -218,8 +221,8 @@ module rubberwake_model #(
             return;
         end
 
-        // Pair: the measured transfer, following the tail to a power
-        pair_out = pair_transfer(lcp - lcn) * drift(pair_gain_vdd, pair_gain_temp) * $pow(bias, pair_tail_exponent);
+        // Pair: the measured transfer, following the tail to a power; lcp above lcn starves M1, so I1 < I2
+        pair_out = -pair_transfer(lcp - lcn) * drift(pair_gain_vdd, pair_gain_temp) * $pow(bias, pair_tail_exponent);
 
         // Rectifier: class B with a dead band, both fitted to the delivered mean square
         dead = bias * (rect_dead + rect_dead_vdd * (vdda - NOMINAL_VDD) + rect_dead_temp * (TEMPERATURE - NOMINAL_TEMP));
@@ -227,6 +230,12 @@ module rubberwake_model #(
             dead = 0.0;
         rectified = rect_gain * drift(rect_gain_vdd, rect_gain_temp)
                   * ((pair_out > dead) ? pair_out - dead : (pair_out < -dead) ? -pair_out - dead : 0.0);
+
+        // Each half stops at its own bound, measured at 100 mV
+        if (pair_out > 0.0 && rectified > rect_bound_plus * bias)
+            rectified = rect_bound_plus * bias;
+        if (pair_out < 0.0 && rectified > rect_bound_minus * bias)
+            rectified = rect_bound_minus * bias;
 
         // Squarer: Iin^2 / Iref at its dynamic gain
         decay = $exp(-STEP_NS / PEAK_HOLD_NS);

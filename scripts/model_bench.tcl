@@ -79,6 +79,12 @@ proc write_blocks {name vdd temp cells step} {
                         "let pair_peak_a = (difference_high - difference_low) / 2" \
                         "echo \"tank_peak_v_$instance = \$&tank_peak_v\"" \
                         "echo \"pair_peak_a_$instance = \$&pair_peak_a\"" \
+                        "let sourced = i(v.$instance.vout) * (difference gt 0)" \
+                        "let sunk = i(v.$instance.vout) * (difference lt 0)" \
+                        "meas tran bound_plus max sourced from=320u to=400u" \
+                        "meas tran bound_minus max sunk from=320u to=400u" \
+                        "echo \"bound_plus_a_$instance = \$&bound_plus\"" \
+                        "echo \"bound_minus_a_$instance = \$&bound_minus\"" \
                         "let product = i(v.$instance.vout) * i(v.$instance.vout2)" \
                         "meas tran mean_square avg product from=320u to=400u" \
                         "echo \"mean_square_$instance = \$&mean_square\""
@@ -118,6 +124,8 @@ proc block_figures {text cells} {
                     dict set figures tank_$instance [bench::figure $text tank_peak_v_$instance]
                     set peak [bench::figure $text pair_peak_a_$instance]
                     dict set figures pair_$instance $peak
+                    dict set figures bound_plus_$instance [bench::figure $text bound_plus_a_$instance]
+                    dict set figures bound_minus_$instance [bench::figure $text bound_minus_a_$instance]
                     dict set figures ratio_$instance \
                         [expr {[bench::figure $text mean_square_$instance] / ($peak * $peak / 2)}]
                 }
@@ -251,6 +259,8 @@ foreach level {4 10 100} {
 set values [dict merge $values [dict create \
     rect_gain $rect_gain \
     rect_dead_a $rect_dead \
+    rect_bound_plus_a [figure_at nominal bound_plus_xpair100] \
+    rect_bound_minus_a [figure_at nominal bound_minus_xpair100] \
     square_gain_0 [figure_at nominal gain_xsquare5] \
     square_gain_1 [figure_at nominal gain_xsquare12] \
     square_gain_2 [figure_at nominal gain_xsquare30] \
@@ -339,6 +349,8 @@ foreach level {4 10 100} {
 }
 puts [format "rect_gain = %.5g" $rect_gain]
 puts [format "rect_dead_na = %.5g" [expr {$rect_dead * 1e9}]]
+puts [format "rect_bound_plus_na = %.5g" [expr {[figure_at nominal bound_plus_xpair100] * 1e9}]]
+puts [format "rect_bound_minus_na = %.5g" [expr {[figure_at nominal bound_minus_xpair100] * 1e9}]]
 foreach level {5 12 30} {
     puts [format "square_gain_%sn = %.5g" $level [figure_at nominal gain_xsquare$level]]
 }

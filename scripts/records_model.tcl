@@ -161,7 +161,7 @@ foreach corner $corners {
     lappend header ${corner}_wake ${corner}_latency_us
 }
 write_table wake_amplitude.md "Wake probability and latency against amplitude" \
-    "The code 0x35 at 4 kbit/s, sent at eight start phases against the 32.768 kHz clock, at 1.2 V and 27 C with each corner's trimmed code. The probability is the share of the eight frames that raised `wake` once. The latency runs from the end of the last bit to the rising edge of `wake`. The model has no offset servo and no clipping, so it does not show the transistor receiver's failures at strong fields (doc/records/strong_field.md)." \
+    "The code 0x35 at 4 kbit/s, sent at eight start phases against the 32.768 kHz clock, at 1.2 V and 27 C with each corner's trimmed code. The probability is the share of the eight frames that raised `wake` once. The latency runs from the end of the last bit to the rising edge of `wake`. The model's rectifier halves stop at their bounds, but the model has no offset servo, so it does not show the transistor receiver's failures at strong fields (doc/records/strong_field.md)." \
     $header $rows
 
 # Energy against amplitude at tt, transistors through signoff sim and the model at the same tank amplitudes

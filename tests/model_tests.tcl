@@ -143,6 +143,19 @@ check "model: a compressing pair gives the mean square of its interpolated trans
     near energy [model_figure $output energy_a] $expected [expr {0.01 * $expected}]
 }
 
+check "model: each rectifier half stops at its own bound" {
+    set output [run_model_case params_bound.txt {+mode=steady +vdd=1.2 +trim=4 +amplitude_mv=10}]
+    set sum 0.0
+    set count 20000
+    for {set index 0} {$index < $count} {incr index} {
+        set current [expr {30e-9 * sin(2 * 3.14159265358979 * ($index + 0.5) / $count)}]
+        set bound [expr {$current > 0 ? 20e-9 : 25e-9}]
+        set sum [expr {$sum + pow(min(abs($current), $bound), 2)}]
+    }
+    set expected [expr {1e-9 + $sum / $count / 10e-9}]
+    near energy [model_figure $output energy_a] $expected [expr {0.01 * $expected}]
+}
+
 check "model: a missing parameter stops the run" {
     raises {run_model_case params_missing.txt {+mode=steady +vdd=1.2 +trim=4 +amplitude_mv=10}} "*no parameter standing_a*"
 }

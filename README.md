@@ -27,6 +27,10 @@ The energy detector is square-law by construction. A Vittoz translinear loop of 
 
 `spice/rubberwake_afe.spice` joins the seven cells, and `spice/rubberwake.spice` adds the standard-cell buffer on `det` and the correlator, which runs inside ngspice through `d_cosim` with Icarus (`spice/correlator_cosim.spice`).
 
+## Model
+
+`model/rubberwake_model.sv` is a real-number SystemVerilog model of the whole receiver for the PMIC's top-level simulation, with the tank voltage, `vdda` and `ibias` as `real` inputs and the real `rtl/correlator.sv` behind its `det`. Its parameters for each process corner are in `model/params_CORNER.txt`, written by `make model_params` from the `model` bench. That bench fits the model at each corner from block runs of the pair and rectifier, the squarer, the bias generator and the comparator, compares its energy with the transistor front end at 5 and 10 mV, and reads the model's threshold with the trim held over supply and temperature (`doc/notes_model.md`). `doc/datasheet.md` tells how to instantiate it.
+
 ## Pins
 
 | pin | direction | level |
@@ -91,7 +95,7 @@ The trim search reads each code's rising threshold on a 0.25 nA/ms ramp and pick
 
 ## Tools
 
-The project needs the machine image's EDA tools: ngspice 45 with the Icarus bridge, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`, for the layout pictures only), Icarus Verilog, Tcl, make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so CI lets it land, but nothing is signed off while a row stands there.
+The project needs the machine image's EDA tools: ngspice 45 with the Icarus bridge, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`, for the layout pictures only), Icarus Verilog, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME` (platform ihp-sg13g2, for the correlator), Tcl, make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `make datasheet_plots` draws the datasheet's curves with gnuplot, and installs Debian's `gnuplot-nox` when gnuplot is missing. `signoff run` prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so CI lets it land, but nothing is signed off while a row stands there.
 
 ## Getting started
 
@@ -99,7 +103,7 @@ On a fresh machine of this image, this command builds everything and sends the 1
 
     apt-get update && apt-get install -y tcl make && make wake
 
-This command builds the logic and passes the tests of the law-error measurement, the trim search and the correlator:
+This command builds the logic and passes the tests of the law-error measurement, the trim search, the model's fit, the model, the flow's report reading, the plot tables and the correlator:
 
     apt-get update && apt-get install -y tcl make && make all test
 
@@ -107,7 +111,7 @@ This command builds the logic and passes the tests of the law-error measurement,
 
 ## Records
 
-Runs too long for CI are make targets whose tables are committed under `doc/records/`, each with its command and date. They use the schematics of every cell, and their own corner headers where a crossing is not one of the three corners.
+Runs too long for CI are make targets whose tables are committed under `doc/records/`, each with its command and date. The transistor records use the schematics of every cell, with their own corner headers where a crossing is not one of the three corners, except those made through `signoff sim`, which simulate the extracted core as CI does. The model records use the committed parameter files.
 
 | target | table | what it shows |
 |---|---|---|
@@ -115,21 +119,29 @@ Runs too long for CI are make targets whose tables are committed under `doc/reco
 | `make powerup` | `powerup.md` | the rail ramped from 0 V with the filter capacitor discharged, at code 0 and at each corner's trimmed code; `det` and `wake` must stay low |
 | `make frames_mismatch` | `frames_mismatch.md` | the 3 mV and 10 mV frames on 30 fixed-seed mismatch samples at tt, trimmed once at the typical process, with mismatch on every device |
 | `make crossings` | `crossings.md` | each block's shortest bench at ss, 0 C, 1.32 V and ff, 70 C, 1.08 V with the passives at either extreme, and the frames with `ibias` at 45 and 55 nA |
+| `make records_strong` | `strong_field.md` | the wake frame at 20, 30, 50 and 100 mV at every corner, schematics |
+| `make noise` | `noise.md` | the front end's input noise from `.noise`, an estimate, at every corner |
+| `make law_error` | `law_error.md` | the law error of every point of the extracted core at every corner (`signoff sim`) |
+| `make supply_current` | `supply_current.md` | the idle current at tt over 1.08 to 1.32 V and 0 to 70 C (`signoff sim`, extracted core) |
+| `make model_params` | `model_fit.md` | the model bench at every corner (`signoff sim`, extracted core), which also writes `model/params_*.txt` |
+| `make records_model` | `threshold_trim.md`, `threshold_conditions.md`, `wake_amplitude.md`, `energy_amplitude.md` | the model's threshold against trim code, its held threshold over supply, temperature and the `ibias` limits, its wake probability and latency from 1 to 100 mV, and the filtered energy against input amplitude at tt from the model and from the transistors (`signoff sim`, extracted core) |
+| `make datasheet_plots` | | the PNG curves of `doc/datasheet.md`, drawn from the tables above |
 
 The bias current `ibias` must be 50 nA within ±10% over 0 to 70 C. A 10% error moves the threshold energy by about 6.5%, about 3% in input terms, because the pair's gain follows the tail to the power 0.68.
 
 ## Checks that are waived or not run
 
 - The specification asks for a script of the project's own that measures two of the kit's rules (LU.b and the wide-metal spacing). It is waived, because the kit's KLayout DRC deck that `signoff` runs on the two drawn cells checks both: its logs of the core configuration show the rules LU.b, M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR executed, and both cells pass.
-- The real-number model, its agreement row, the logic bench around the model and the OpenROAD flow of the correlator are not built. They are listed in `signoff/pending`.
-- Noise has not been estimated. It will come from `.noise` and be labelled as an estimate.
-- The strong-field frames are not made yet.
-- The records use the schematics of every cell, while the CI rows simulate the drawn squarer and `rect_mirror` from their extracted layouts.
+- Noise is an estimate from `.noise` at the zero-input operating point. The switching of the class-B rectifier is not in it.
+- The strong-field frames decode up to 20 mV at every corner and fail from 30 mV at slow_cold and from 50 mV at tt and fast_hot, against the 10 to 300 mV of the plan. This is listed in `signoff/pending` as `strong_field_decode`.
+- The transistor records other than those made through `signoff sim` use the schematics of every cell, while the CI rows simulate the drawn squarer and `rect_mirror` from their extracted layouts.
+- The correlator's routed layout is not checked with the kit's DRC deck or by LVS, because the stock flow's `make lvs` fails as installed. The flow's own route check and `logic_route` stand for the routing.
 - `signoff` notes that `gain_spread`, `psr_idle`, `psr_energy` and `idle_current` reach their operating point only through ngspice's transient fallback. The first three print the energy's drift before their window, held by the rows above; `idle_current` averages over 1.5 to 2 ms and prints no drift.
 
 ## Documents
 
+- `doc/datasheet.md`: the user guide of the receiver, with its electrical characteristics and curves.
 - `doc/design_review.rst`: the review of the plan, with the fix and the covering test of each case.
 - `doc/failures.rst`: every design failure met, with its cause and fix.
-- `doc/notes_frontend.md`, `doc/notes_logic.md`: design notes of the front end and the correlator.
+- `doc/notes_frontend.md`, `doc/notes_logic.md`, `doc/notes_model.md`: design notes of the front end, the correlator and its flow, and the model.
 - `doc/records/`: the record tables.

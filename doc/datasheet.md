@@ -28,7 +28,7 @@ Connect a 2.7 mH coil with a Q of 20 and a 600 pF capacitor between `lcp` and `l
 
 ## Feeding ibias
 
-The PMIC must sink 50 nA from `ibias` through a transistor output, within ±10% over 0 to 70 C. Every bias current of the receiver is a copy of it, so the threshold current and the squarer's reference follow it, but the pair's gain follows the tail only to the power 0.68. The energy over the threshold therefore moves as the bias current to the power −0.65, and a 10% error moves the threshold by about 3% in input terms. The threshold record over the bias limits (`doc/records/threshold_conditions.md`) gives the model's threshold at 45 and 55 nA. A bias current that is proportional to absolute temperature is not suitable, because it moves the pair's gain by more than the ±20% energy budget over 0 to 70 C. The pin needs no capacitor, because it reaches the master only through a common-gate device.
+The PMIC must sink 50 nA from `ibias` through a transistor output, within ±10% over 0 to 70 C. Every bias current of the receiver is a copy of it, so the threshold current and the squarer's reference follow it, but the pair's gain follows the tail only to the power 0.68. The energy over the threshold therefore moves as the bias current to the power −0.65, and a 10% error moves the threshold by about 3% in input terms. The threshold record over the bias limits (`doc/records/threshold_conditions.md`) gives the model's threshold at 45 and 55 nA, and it stays within 3.55 to 4.58 mV at every process over the whole supply and temperature range. A bias current that is proportional to absolute temperature is not suitable, because it moves the pair's gain by more than the ±20% energy budget over 0 to 70 C. The pin needs no capacitor, because it reaches the master only through a common-gate device.
 
 ## Choosing the trim code
 
@@ -40,7 +40,7 @@ The trim code sets the comparator's rising threshold to Iu (12 + 2 code), and it
 | slow | 2 | 3.89 mV |
 | fast | 5 | 4.04 mV |
 
-The codes come from the trim search of the `wake_10mv` bench (`signoff run` of commit 1a89443, extracted core). The model's own search picks code 5 at the typical process, because its energy at 4 mV is about 7% above the transistors'.
+The codes come from the trim search of the `wake_10mv` bench (`signoff run` of commit 1a89443, extracted core). The model's own search picks code 5 at the typical process and 4 at the slow one, because its energy lies above the transistors' (`doc/records/model_fit.md`).
 
 ![threshold against trim code](plot_threshold_trim.png)
 
@@ -53,7 +53,10 @@ Each figure names the run that made it. "Extracted" means that the squarer and r
 | supply current, zero input, 1.08 to 1.32 V and 0 to 70 C (tt process) | 0.760 | 0.767 | 0.788 | uA | `make supply_current` | extracted |
 | correlator supply current at 32.768 kHz | | 0.19 | | uA | `logic_flow` (routed, typical Liberty, 0.1 toggles per cycle) | routed layout |
 | threshold after trim, 1.2 V and 27 C | 3.89 | 4.03 | 4.04 | mV | `wake_10mv`, trim search | extracted |
-| threshold held over 1.08 to 1.32 V and 0 to 70 C | @THRESHOLD_MIN@ | | @THRESHOLD_MAX@ | mV | `model` bench at each corner | model |
+| threshold held over 1.08 to 1.32 V and 0 to 70 C | 3.64 | | 4.47 | mV | `model` bench at each corner | model |
+| threshold temperature coefficient, tt, 1.2 V | | +6.6 | | uV/C | `make records_model` | model |
+| threshold supply coefficient, tt, 27 C | | −0.67 | | mV/V | `make records_model` | model |
+| threshold held over supply and temperature with `ibias` at 45 and 55 nA | 3.55 | | 4.58 | mV | `make records_model` | model |
 | wake latency at 10 mV, end of the last bit to `wake` | −34.8 | −4.2 | −4.2 | us | `wake_10mv` | extracted |
 | wakes at 3 mV | | 0 | 0 | | `wake_3mv` | extracted |
 | `det` rise after the field comes on, 10 mV | 64 | | 73 | us | `wake_10mv` (`det_rise_us`) | extracted |
@@ -65,8 +68,8 @@ Each figure names the run that made it. "Extracted" means that the squarer and r
 | bias settling after a 10 us supply ramp | 105 | | 114 | us | `startup` | schematic |
 | input noise density across the tank at 125 kHz (estimate) | 148 | 160 | 170 | nV/√Hz | `make noise` | schematic, .noise |
 | input noise over the detector's 58 kHz noise band (estimate) | 35.5 | 37.9 | 40.4 | uV rms | `make noise` | schematic, .noise |
-| energy at 10 mV, steady carrier | @ENERGY10_MIN@ | @ENERGY10_TT@ | @ENERGY10_MAX@ | nA | `model` bench (transistor front end) | extracted |
-| model against transistors, energy at 5 and 10 mV | | @AGREEMENT_TT@ | | % | `model` bench (tt) | model and extracted |
+| energy at 10 mV, steady carrier | 29.2 | 33.0 | 33.0 | nA | `model` bench (transistor front end) | extracted |
+| model against transistors, energy at 5 and 10 mV, the worse | | 6.7 | 13.7 | % | `make model_params` (tt typical, slow_cold maximum) | model and extracted |
 
 The figures of `wake_10mv`, `wake_3mv`, `squarer_law`, `gain_spread`, `psr_energy`, `stability` and `startup` are those of `signoff run signoff/rubberwake.toml` in CI on a clean clone of commit 1a89443, whose circuits are those described here. The noise figures are estimates from ngspice's .noise analysis at the zero-input operating point, so the switching of the class-B rectifier is not in them. At the threshold of about 4 mV the estimated noise over the detector's band is about 100 times smaller than the signal.
 
@@ -87,7 +90,7 @@ A bit lasts 250 us at 4 kbit/s and a frame 2 ms. The correlator samples `det` at
 
 ## Strong fields
 
-@STRONG_FIELD@
+The strongest field that decodes at every corner is 20 mV peak. The 30 mV frame decodes at tt and fast_hot but not at slow_cold, and the 50 mV and 100 mV frames decode at no corner (`make records_strong`, schematics of every cell, `doc/records/strong_field.md`). In those frames the rectifier's two halves clip at different currents, and the offset servo holds the difference as an offset after the field, so `det` stays high through the off bits. Do not rely on a wake while the field at the tank exceeds 20 mV peak. No strong frame raised a false wake in these runs, but a strong field can hide the frames that follow it until the servo recovers. The model does not show this limit.
 
 ## Real-number model
 
@@ -108,7 +111,7 @@ rubberwake_model #(
 
 Compile it with `iverilog -g2012` together with `rtl/correlator.sv`. Choose the parameter file of the process corner (`model/params_tt.txt`, `params_slow_cold.txt` or `params_fast_hot.txt`), or name one at run time with `+rubberwake_parameters=FILE`. Each file also gives the trim code that the model chooses at that corner (`trim_code`). The model stops with an error when the file is missing, lacks a parameter or holds a line that is not a name and a number. Below 0.9 V of `vdda` or 10% of the bias current it holds `det` low.
 
-The parameters are fitted at each corner by the `model` bench from block runs of the transistors, and the model agrees with the transistor front end within @AGREEMENT_TT@% at the typical corner (`model_agreement`). The equations and the fit are described in `doc/notes_model.md`. The model has no offset servo and no clipping, so it decodes strong fields that the transistors do not, and it shows neither supply ripple nor mismatch.
+The parameters are fitted at each corner by the `model` bench from block runs of the transistors, and the model agrees with the transistor front end within 6.7% at the typical corner (`model_agreement`), 13.7% at slow_cold and 5.4% at fast_hot (`doc/records/model_fit.md`). It reads high at every corner, most at 5 mV at slow_cold. Above 20 mV it reads higher still: 10% above the transistors at 20 mV and 43% at 30 mV at tt (`doc/records/energy_amplitude.md`), because the transistor front end compresses there before either rectifier half reaches the bound that the model takes from 100 mV. The equations and the fit are described in `doc/notes_model.md`. Each half of the model's rectifier stops at the bound measured at 100 mV, but the model has no offset servo, so the unequal bounds leave no offset behind a strong field: it decodes strong fields that the transistors do not, and it shows neither supply ripple nor mismatch.
 
 ## Layout
 

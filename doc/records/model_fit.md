@@ -2,7 +2,7 @@
 
 The model bench fits the real-number model to block runs at each corner's process, 1.2 V and 27 C, and compares it with the transistor front end at a steady 5 mV and 10 mV carrier at the corner's supply and temperature. The squarer and rect_mirror are simulated from their extracted layouts and every other cell from its schematic, as in CI. The thresholds in mV are the model's, trimmed at 1.2 V and 27 C and held over 1.08 to 1.32 V and 0 to 70 C.
 
-Made by `make model_params` on 2026-12-25 00:10 UTC, which also writes `model/params_CORNER.txt`.
+Made by `make model_params` on 2026-12-25 00:54 UTC, which also writes `model/params_CORNER.txt`.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
