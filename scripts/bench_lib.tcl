@@ -167,6 +167,19 @@ proc bench::set_params {text assignments} {
     return $text
 }
 
+# Write a deck from a template into the run folder, with its placeholders filled and its parameters set
+proc bench::write_deck {template name replacements {assignments {}}} {
+    set text [bench::read_text $template]
+    if {[catch {
+        set text [bench::set_params [bench::fill $text $replacements] $assignments]
+    } message]} {
+        bench::fail "[file tail $template]: $message"
+    }
+    set path [file join $bench::folder $name]
+    bench::write_text $path $text
+    return $path
+}
+
 # Split NAME=VALUE words into a list of names and values
 proc bench::assignments {words} {
     set assignments {}

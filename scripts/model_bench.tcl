@@ -45,15 +45,7 @@ set threshold_drift_code 4
 
 # Write a deck from its template into the run folder
 proc write_deck {template name replacements {assignments {}}} {
-    set text [bench::read_text [file join $::root benches model $template]]
-    if {[catch {
-        set text [bench::set_params [bench::fill $text $replacements] $assignments]
-    } message]} {
-        bench::fail "$template: $message"
-    }
-    set path [file join $bench::folder $name]
-    bench::write_text $path $text
-    return $path
+    return [bench::write_deck [file join $::root benches model $template] $name $replacements $assignments]
 }
 
 # Write the block deck with the listed instances at one supply and temperature

@@ -7,15 +7,7 @@ set root $bench::root
 
 # Write a deck from its template, with its placeholders filled and its parameters set
 proc write_deck {template replacements {assignments {}}} {
-    set text [bench::read_text [file join $::root benches wake $template]]
-    if {[catch {
-        set text [bench::set_params [bench::fill $text $replacements] $assignments]
-    } message]} {
-        bench::fail "$template: $message"
-    }
-    set path [file join $bench::folder $template]
-    bench::write_text $path $text
-    return $path
+    return [bench::write_deck [file join $::root benches wake $template] $template $replacements $assignments]
 }
 
 if {[llength $argv] < 1 || ![string is double -strict [lindex $argv 0]]} {
