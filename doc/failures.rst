@@ -247,3 +247,6 @@ Dead band held over supply and temperature
 
 Model high at strong fields
    Without bounds on the rectifier's halves, the model's energy at a steady 30 mV carrier at tt was 285 nA against 188 nA from the transistors (``make records_model``). Each half now stops at its peak measured at 100 mV in the model bench (116 nA and 70 nA at tt, with I1 − I2 positive and negative), which brings the model to 270 nA, still 43% high: the front end compresses between 20 and 30 mV, before either half reaches those bounds. The model holds only at 5 and 10 mV, where ``model_agreement`` is taken, and the datasheet states the 20 and 30 mV figures.
+
+Threshold deck stopped after det's edge at 70 C
+   In CI of the planted fault ``comparator_wide_reference`` (the comparator's reference mirror drawn at 16 um), the model bench's threshold deck at 70 C (fast_hot process) measured the trip at 13.9 ms and then stopped with "Timestep too small" at 14.0 ms, so the bench exited with an error and the fault was left undecided rather than caught. Run again by hand from its run folder, the deck stopped at the same point as it was and with ``gmin`` at 1e-13, and ran through with 10 pF instead of 1 pF on ``ibias`` or with the largest step cut from 20 us to 5 us (threshold 3.4749 nA against 3.4751 nA measured before the stop; in that run ``det`` stays high, between 0.87 and 1.16 V, after the trip, and ``ibias`` holds at 108.19 mV). The pin's capacitance was kept, and ``benches/model/thresholds.sp`` now steps at most 5 us, which takes about 11 s a code.

@@ -23,7 +23,8 @@ viref iref 0 0.45
 vsquare square_bias 0 0.45
 vfilter filter_bias 0 0.9
 
-* energy ramp of 0.25 nA per ms, slow enough that the threshold node follows it
+* energy ramp of 0.25 nA per ms, slow enough that the threshold node follows it;
+* steps of at most 5 us carry the stepping through det's edge at 70 C (doc/failures.rst)
 .param ramp_time={(ramp_stop - ramp_start) / 0.25n * 1m}
 .csparam ramp_length={ramp_time}
 .csparam ramp_low={ramp_start}
@@ -40,7 +41,7 @@ save v(det)
 foreach value @CODES@
   alterparam code = $value
   reset
-  tran 20u $&ramp_length 0 20u
+  tran 5u $&ramp_length 0 5u
   meas tran trip when v(det)=0.6 rise=1
   let threshold_a = ramp_low + trip / ramp_length * (ramp_high - ramp_low)
   echo "threshold_$value = $&threshold_a"

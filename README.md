@@ -72,24 +72,28 @@ Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of
 | idle_current: vdda current at zero input | at most 1.2 uA | 0.767 uA | | | met |
 | stability: worst phase margin | at least 45 deg | 48.4 deg | 49.0 deg | 47.9 deg | met |
 | startup: settling after a 10 us ramp, kit nMOS sink | at most 1000 us | 114 us | 109 us | 105 us | met |
-| model_agreement | at most 10 % | | | | not built |
-| logic_bench | 0 failures | | | | not built (waits for the model) |
+| model_agreement: model against transistors, energy at 5 and 10 mV, the worse | at most 10 % | 6.70 % | | | met |
+| logic_bench: self-checking testbench around the model, 23 cases | 0 failures | 0 | | | met |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | | met |
-| logic_route, logic_setup, logic_hold | 0, at least 0 ns | | | | not built |
+| logic_route: routing violations of the stock flow | 0 | 0 | | | met |
+| logic_setup: worst setup slack over the flow's slow and fast corners, 5% derate | at least 0 ns | 15256 ns | | | met |
+| logic_hold: worst hold slack, the same | at least 0 ns | 0.113 ns | | | met |
 
-The project's own rows are below. The rectifier rows run `benches/rectifier_dr4.sp` at each corner at 0 and 70 C and at 1.08 and 1.32 V, and the figure is the worst of the four.
+The project's own rows are below. The rectifier rows run `benches/rectifier_dr4.sp` at each corner at 0 and 70 C and at 1.08 and 1.32 V, and the figure is the worst of the four. The model's threshold rows come from the `model` bench, which fits the model at each corner's process and holds the trimmed code over supply and temperature.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | rectifier_idle: output at zero input | at most 1 nA | 0.23 nA | 0.094 nA | 0.77 nA | met |
 | rectifier_ms_4mv: delivered mean square against the ideal | 0.8 to 1.25 | 0.75 | 0.69 | 0.74 | unmet at 1.08 V, pending |
 | rectifier_ms_10mv: the same at 10 mV | 0.8 to 1.25 | 0.78 | 0.75 | 0.75 | unmet at 1.08 V, pending |
-| gain_spread_settled: energy drift before the window, every sample | at most 1 % | 0.036 % | | | met |
+| gain_spread_settled: energy drift before the window, every sample | at most 1 % | 0.021 % | | | met |
 | psr_energy_settled: energy drift before the window | at most 1 % | 0.22 % | 0.21 % | 0.24 % | met |
 | psr_idle_settled: zero-input energy drift before the ripple | at most 0.1 nA | 0.00002 nA | 0.0006 nA | 0.000003 nA | met |
 | psr_idle_det_low: det before the ripple at code 0 | at most 0.12 V | 0.0008 V | 0.0001 V | 0.006 V | met |
+| model_threshold_low: the model's threshold, trimmed at 1.2 V and 27 C, lowest over 1.08 to 1.32 V and 0 to 70 C | at least 3.5 mV | 3.70 mV | 3.64 mV | 3.64 mV | met |
+| model_threshold_high: the same, highest | at most 4.8 mV | 4.34 mV | 4.19 mV | 4.47 mV | met |
 
-The trim search reads each code's rising threshold on a 0.25 nA/ms ramp and picks code 4 at tt, 2 at slow_cold and 5 at fast_hot, with rising thresholds of 4.03, 3.89 and 4.04 mV at the trim conditions (`wake_10mv` output). The latency moves in steps of one clock period (30.5 us), because the correlator matches on the sample that lines its taps up with the bit centres. `det` rises 64 to 73 us after the field comes on and falls 106 to 133 us after it goes off (`det_rise_us`, `det_fall_us`). The fall at tt and slow_cold and the rise at fast_hot are later than the plan's 110 us and 70 us, and are listed as `det_fall_timing`. Two planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer. The third, `bias_no_startup` (no start-up device), fails `startup` at slow_cold, where the cell stays dead for the whole 2 ms (sink 0.04 nA). Without the start-up device the cell still starts through leakage at tt (412 us) and fast_hot (118 us), inside the row's limit, so only slow_cold catches it (`signoff sim` of the faulted copy at each corner).
+The trim search reads each code's rising threshold on a 0.25 nA/ms ramp and picks code 4 at tt, 2 at slow_cold and 5 at fast_hot, with rising thresholds of 4.03, 3.89 and 4.04 mV at the trim conditions (`wake_10mv` output). The latency moves in steps of one clock period (30.5 us), because the correlator matches on the sample that lines its taps up with the bit centres. `det` rises 64 to 73 us after the field comes on and falls 106 to 133 us after it goes off (`det_rise_us`, `det_fall_us`). The fall at tt and slow_cold and the rise at fast_hot are later than the plan's 110 us and 70 us, and are listed as `det_fall_timing`. Two planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer. The third, `bias_no_startup` (no start-up device), fails `startup` at slow_cold, where the cell stays dead for the whole 2 ms (sink 0.04 nA). Without the start-up device the cell still starts through leakage at tt (412 us) and fast_hot (118 us), inside the row's limit, so only slow_cold catches it (`signoff sim` of the faulted copy at each corner). The fourth, `comparator_wide_reference` (the comparator's reference diode drawn 16 um wide instead of 8 um, so every threshold unit halves), fails `model_threshold_low` (2.80 mV at tt and 2.89 mV at fast_hot in `signoff sim` of the faulted copy), and the logic fault `correlator_no_reset_hold` (the hold counter cleared at reset instead of loaded) fails `logic_bench` with one failure.
 
 `benches/squarer_dynamic.sp` feeds the drawn squarer with a full-wave rectified 125 kHz current and prints its gain against the law: 0.83, 0.85 and 0.91 at 5, 12 and 30 nA peak at tt (`signoff sim signoff/rubberwake.toml squarer_dynamic --corner tt`, extracted squarer). No row holds it. The shortfall is listed as `squarer_drive_bandwidth`.
 

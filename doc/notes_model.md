@@ -25,7 +25,7 @@ The command bench `model` (`scripts/model_bench.tcl`) fits the parameters at eac
 
 The same decks run at 1.08 and 1.32 V (27 C) and at 0 and 70 C (1.2 V) with fewer levels (4 and 10 mV, 12 nA, code 4), and each drift is the relative slope between the two points (`fit::slope`), except the dead band's, which is in amperes. The bench then trims the model at 1.2 V and 27 C by the nearest code to its own energy at 4 mV, compares its energy with the transistor front end at a steady 5 and 10 mV carrier at the corner's supply and temperature, and reads its threshold on a slow amplitude ramp at the four corners of 1.08 to 1.32 V and 0 to 70 C.
 
-The rectifier is fitted in its place behind the pair, because driven by ideal current sources (`benches/rectifier_dr4.sp`) it delivered 0.88 of the ideal mean square at 30 nA, where in the front end at 10 mV it delivered 0.75 (tt). The bench runs 17 decks, three at a time, and takes about 5 minutes and 13 CPU minutes a corner on 8 cores.
+The rectifier is fitted in its place behind the pair, because driven by ideal current sources (`benches/rectifier_dr4.sp`) it delivered 0.88 of the ideal mean square at 30 nA, where in the front end at 10 mV it delivered 0.75 (tt). The bench runs 17 decks, three at a time; `make model_params` ran it at the three corners, one after another, in 17 minutes on 8 cores.
 
 ## Limits of the model
 

@@ -2,7 +2,7 @@
 
 The filtered energy at the comparator's input for a steady carrier at tt, 1.2 V and 27 C, from the transistor front end (`benches/energy_amplitude.sp` through `signoff sim`, the squarer and rect_mirror extracted and every other cell from its schematic) and from the model with `model/params_tt.txt`.
 
-Made by `make records_model` on 2026-12-25 01:13 UTC with the real-number model and the committed parameter files in `model/`.
+Made by `make records_model` on 2026-12-25 02:26 UTC with the real-number model and the committed parameter files in `model/`.
 
 | amplitude_mv | transistors_na | model_na |
 |---|---|---|

@@ -2,7 +2,7 @@
 
 The model bench fits the real-number model to block runs at each corner's process, 1.2 V and 27 C, and compares it with the transistor front end at a steady 5 mV and 10 mV carrier at the corner's supply and temperature. The squarer and rect_mirror are simulated from their extracted layouts and every other cell from its schematic, as in CI. The thresholds in mV are the model's, trimmed at 1.2 V and 27 C and held over 1.08 to 1.32 V and 0 to 70 C.
 
-Made by `make model_params` on 2026-12-25 00:54 UTC, which also writes `model/params_CORNER.txt`.
+Made by `make model_params` on 2026-12-25 02:14 UTC, which also writes `model/params_CORNER.txt`.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -22,5 +22,5 @@ Made by `make model_params` on 2026-12-25 00:54 UTC, which also writes `model/pa
 | rect_dead_na | 1.3816 | 0.76401 | 1.7216 |
 | square_gain_12n | 0.79019 | 0.8088 | 0.78194 |
 | threshold_0_na | 3.1216 | 2.919 | 3.5292 |
-| threshold_4_na | 5.1957 | 4.8629 | 5.8293 |
-| threshold_7_na | 6.7463 | 6.3209 | 7.5179 |
+| threshold_4_na | 5.1958 | 4.8628 | 5.8293 |
+| threshold_7_na | 6.7464 | 6.3208 | 7.5179 |

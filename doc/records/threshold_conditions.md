@@ -2,30 +2,30 @@
 
 The input amplitude in mV at which `det` first rises, with the trim code chosen at the corner's process, 1.2 V and 27 C and then held. The design window is 3.5 to 4.8 mV at 50 nA of bias.
 
-Made by `make records_model` on 2026-12-25 01:08 UTC with the real-number model and the committed parameter files in `model/`.
+Made by `make records_model` on 2026-12-25 02:21 UTC with the real-number model and the committed parameter files in `model/`.
 
 | corner | code | ibias_na | temp_c | 1.08_v | 1.2_v | 1.32_v |
 |---|---|---|---|---|---|---|
 | tt | 5 | 45 | 0 | 3.74963 | 3.67703 | 3.60957 |
 | tt | 5 | 45 | 27 | 3.91317 | 3.83250 | 3.75843 |
 | tt | 5 | 45 | 70 | 4.22557 | 4.13023 | 4.04150 |
-| tt | 5 | 50 | 0 | 3.85303 | 3.77897 | 3.70930 |
+| tt | 5 | 50 | 0 | 3.85377 | 3.77897 | 3.70930 |
 | tt | 5 | 50 | 27 | 4.02170 | 3.93883 | 3.86183 |
 | tt | 5 | 50 | 70 | 4.34217 | 4.24390 | 4.15297 |
 | tt | 5 | 55 | 0 | 3.94910 | 3.87283 | 3.80170 |
 | tt | 5 | 55 | 27 | 4.12143 | 4.03637 | 3.95790 |
-| tt | 5 | 55 | 70 | 4.44997 | 4.34877 | 4.25637 |
+| tt | 5 | 55 | 70 | 4.44997 | 4.34950 | 4.25637 |
 | slow_cold | 4 | 45 | 0 | 3.67923 | 3.60883 | 3.54503 |
 | slow_cold | 4 | 45 | 27 | 3.81783 | 3.74083 | 3.67190 |
-| slow_cold | 4 | 45 | 70 | 4.07743 | 3.98870 | 3.90877 |
+| slow_cold | 4 | 45 | 70 | 4.07670 | 3.98797 | 3.90877 |
 | slow_cold | 4 | 50 | 0 | 3.78410 | 3.71150 | 3.64623 |
-| slow_cold | 4 | 50 | 27 | 3.92710 | 3.84790 | 3.77750 |
+| slow_cold | 4 | 50 | 27 | 3.92710 | 3.84790 | 3.77677 |
 | slow_cold | 4 | 50 | 70 | 4.19330 | 4.10237 | 4.02097 |
 | slow_cold | 4 | 55 | 0 | 3.88017 | 3.80610 | 3.73937 |
 | slow_cold | 4 | 55 | 27 | 4.02683 | 3.94617 | 3.87357 |
 | slow_cold | 4 | 55 | 70 | 4.30037 | 4.20650 | 4.12363 |
 | fast_hot | 5 | 45 | 0 | 3.70637 | 3.62717 | 3.55090 |
-| fast_hot | 5 | 45 | 27 | 3.91610 | 3.82443 | 3.73570 |
+| fast_hot | 5 | 45 | 27 | 3.91683 | 3.82443 | 3.73570 |
 | fast_hot | 5 | 45 | 70 | 4.35903 | 4.23877 | 4.12290 |
 | fast_hot | 5 | 50 | 0 | 3.80757 | 3.72617 | 3.64770 |
 | fast_hot | 5 | 50 | 27 | 4.02317 | 3.92783 | 3.83617 |

@@ -2,7 +2,7 @@
 
 The code 0x35 at 4 kbit/s, sent at eight start phases against the 32.768 kHz clock, at 1.2 V and 27 C with each corner's trimmed code. The probability is the share of the eight frames that raised `wake` once. The latency runs from the end of the last bit to the rising edge of `wake`. The model's rectifier halves stop at their bounds, but the model has no offset servo, so it does not show the transistor receiver's failures at strong fields (doc/records/strong_field.md).
 
-Made by `make records_model` on 2026-12-25 01:10 UTC with the real-number model and the committed parameter files in `model/`.
+Made by `make records_model` on 2026-12-25 02:23 UTC with the real-number model and the committed parameter files in `model/`.
 
 | amplitude_mv | tt_wake | tt_latency_us | slow_cold_wake | slow_cold_latency_us | fast_hot_wake | fast_hot_latency_us |
 |---|---|---|---|---|---|---|
