@@ -56,7 +56,7 @@ The squarer and `rect_mirror` are drawn by one Magic script, `scripts/layout_cor
 
 ## Results
 
-Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit 1a89443 on 2026-12-24 (SIGNOFF OPEN on `rubberwake`, SIGNOFF PASS on `rubberwake_core`). The squarer and `rect_mirror` are simulated from their extracted layouts, and every other cell from its schematic with junction areas and estimated wire loads. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
+Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit 2e474bb on 2026-12-25 (SIGNOFF OPEN on `rubberwake`, SIGNOFF PASS on `rubberwake_core`). The squarer and `rect_mirror` are simulated from their extracted layouts, and every other cell from its schematic with junction areas and estimated wire loads. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The project's own rows are below. The rectifier rows run `benches/rectifier_dr4.
 | model_threshold_low: the model's threshold, trimmed at 1.2 V and 27 C, lowest over 1.08 to 1.32 V and 0 to 70 C | at least 3.5 mV | 3.70 mV | 3.64 mV | 3.64 mV | met |
 | model_threshold_high: the same, highest | at most 4.8 mV | 4.34 mV | 4.19 mV | 4.47 mV | met |
 
-The trim search reads each code's rising threshold on a 0.25 nA/ms ramp and picks code 4 at tt, 2 at slow_cold and 5 at fast_hot, with rising thresholds of 4.03, 3.89 and 4.04 mV at the trim conditions (`wake_10mv` output). The latency moves in steps of one clock period (30.5 us), because the correlator matches on the sample that lines its taps up with the bit centres. `det` rises 64 to 73 us after the field comes on and falls 106 to 133 us after it goes off (`det_rise_us`, `det_fall_us`). The fall at tt and slow_cold and the rise at fast_hot are later than the plan's 110 us and 70 us, and are listed as `det_fall_timing`. Two planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer. The third, `bias_no_startup` (no start-up device), fails `startup` at slow_cold, where the cell stays dead for the whole 2 ms (sink 0.04 nA). Without the start-up device the cell still starts through leakage at tt (412 us) and fast_hot (118 us), inside the row's limit, so only slow_cold catches it (`signoff sim` of the faulted copy at each corner). The fourth, `comparator_wide_reference` (the comparator's reference diode drawn 16 um wide instead of 8 um, so every threshold unit halves), fails `model_threshold_low` (2.80 mV at tt and 2.89 mV at fast_hot in `signoff sim` of the faulted copy), and the logic fault `correlator_no_reset_hold` (the hold counter cleared at reset instead of loaded) fails `logic_bench` with one failure.
+The trim search reads each code's rising threshold on a 0.25 nA/ms ramp and picks code 4 at tt, 2 at slow_cold and 5 at fast_hot, with rising thresholds of 4.03, 3.89 and 4.04 mV at the trim conditions (`wake_10mv` output). The latency moves in steps of one clock period (30.5 us), because the correlator matches on the sample that lines its taps up with the bit centres. `det` rises 64 to 73 us after the field comes on and falls 106 to 133 us after it goes off (`det_rise_us`, `det_fall_us`). The fall at tt and slow_cold and the rise at fast_hot are later than the plan's 110 us and 70 us, and are listed as `det_fall_timing`. Two planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer. The third, `bias_no_startup` (no start-up device), fails `startup` at slow_cold, where the cell stays dead for the whole 2 ms (sink 0.04 nA). Without the start-up device the cell still starts through leakage at tt (412 us) and fast_hot (118 us), inside the row's limit, so only slow_cold catches it (`signoff sim` of the faulted copy at each corner). The fourth, `comparator_wide_reference` (the comparator's reference diode drawn 16 um wide instead of 8 um, so every threshold unit halves), fails `model_threshold_low` at every corner (2.89 to 2.94 mV), and the logic fault `correlator_no_reset_hold` (the hold counter cleared at reset instead of loaded) fails `logic_bench` with one failure.
 
 `benches/squarer_dynamic.sp` feeds the drawn squarer with a full-wave rectified 125 kHz current and prints its gain against the law: 0.83, 0.85 and 0.91 at 5, 12 and 30 nA peak at tt (`signoff sim signoff/rubberwake.toml squarer_dynamic --corner tt`, extracted squarer). No row holds it. The shortfall is listed as `squarer_drive_bandwidth`.
 
@@ -111,7 +111,7 @@ This command builds the logic and passes the tests of the law-error measurement,
 
     apt-get update && apt-get install -y tcl make && make all test
 
-`make signoff` runs the models configuration. `.ci/run` does all of this, prints the open items and runs `signoff run` on every configuration in `signoff/`. The last full run of `.ci/run` on a clean clone took 25 minutes (187 CPU minutes) on 8 cores, with nothing else running.
+`make signoff` runs the models configuration. `.ci/run` does all of this, prints the open items and runs `signoff run` on every configuration in `signoff/`. The last full run of `.ci/run` on a clean clone (commit 2e474bb) took 30 minutes (199 CPU minutes) on 8 cores, with nothing else running.
 
 ## Records
 
