@@ -90,6 +90,8 @@ module rubberwake_model #(
     real threshold [0:7];
     real threshold_vdd, threshold_temp;
     real supply_floor;
+    real chord [0:2];   // the pair's chord gain I1 - I2 over the tank's peak at each measured level
+    real unit;          // the comparator's unit current Iu
 
     initial begin
         load_parameters();
@@ -110,12 +112,6 @@ module rubberwake_model #(
         rect_dead_temp     = lookup("rect_dead_a_per_c");
         rect_bound_plus    = lookup("rect_bound_plus_a");
         rect_bound_minus   = lookup("rect_bound_minus_a");
-        square_level[0]    = lookup("square_peak_0_a");
-        square_level[1]    = lookup("square_peak_1_a");
-        square_level[2]    = lookup("square_peak_2_a");
-        square_gain[0]     = lookup("square_gain_0");
-        square_gain[1]     = lookup("square_gain_1");
-        square_gain[2]     = lookup("square_gain_2");
         square_gain_vdd    = lookup("square_gain_per_v");
         square_gain_temp   = lookup("square_gain_per_c");
         iref               = lookup("iref_a");
@@ -129,14 +125,14 @@ module rubberwake_model #(
         threshold_vdd      = lookup("threshold_per_v");
         threshold_temp     = lookup("threshold_per_c");
         supply_floor       = lookup("supply_floor_v");
-        threshold[0] = lookup("threshold_0_a");
-        threshold[1] = lookup("threshold_1_a");
-        threshold[2] = lookup("threshold_2_a");
-        threshold[3] = lookup("threshold_3_a");
-        threshold[4] = lookup("threshold_4_a");
-        threshold[5] = lookup("threshold_5_a");
-        threshold[6] = lookup("threshold_6_a");
-        threshold[7] = lookup("threshold_7_a");
+        for (int index = 0; index < 3; index++) begin
+            square_level[index] = lookup($sformatf("square_peak_%0d_a", index));
+            square_gain[index]  = lookup($sformatf("square_gain_%0d", index));
+            chord[index]        = pair_current[index] / pair_tank[index];
+        end
+        for (int index = 0; index < 8; index++)
+            threshold[index] = lookup($sformatf("threshold_%0d_a", index));
+        unit = (threshold[7] - threshold[0]) / 14.0;
     end
 
     // Linear drift of a parameter from 1.2 V and 27 C
@@ -148,11 +144,8 @@ module rubberwake_model #(
     // and the current held at the last one, where the tail runs out
     function automatic real pair_transfer(input real tank);
         real magnitude;
-        real chord [0:2];
         real gain;
         magnitude = (tank < 0.0) ? -tank : tank;
-        for (int index = 0; index < 3; index++)
-            chord[index] = pair_current[index] / pair_tank[index];
         if (magnitude >= pair_tank[2])
             return (tank < 0.0) ? -pair_current[2] : pair_current[2];
         if (magnitude <= pair_tank[1])
@@ -186,7 +179,6 @@ module rubberwake_model #(
     real energy;        // filter output E
     real rising;        // comparator thresholds
     real falling;
-    real unit;
     logic powered;
 
     localparam real PEAK_HOLD_NS = 16_000.0;   // two carrier periods
@@ -257,7 +249,6 @@ module rubberwake_model #(
             return;
         end
         index = trim;
-        unit = (threshold[7] - threshold[0]) / 14.0;
         rising = threshold[index] * bias * drift(threshold_vdd, threshold_temp);
         falling = (4.0 * unit * bias * drift(threshold_vdd, threshold_temp) + rising) / 2.0;
         if (!det && energy > rising)
