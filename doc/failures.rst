@@ -9,6 +9,12 @@ Benches
 Every deck ran at 1.2 V
    The deck benches declared ``.param vdd=1.2`` for running on their own. signoff writes the corner's ``.param vdd`` at the top of the run deck, and ngspice takes the last definition, so ``squarer_law``, ``rectifier_dr4``, ``psr_idle``, ``psr_energy`` and the loop benches ran at 1.2 V at slow_cold and fast_hot as well. The first cut's figures at those corners are therefore at the corner's process and temperature but not its supply. The decks now take ``vdd`` from signoff alone, and are run through ``signoff sim``.
 
+Ten tanks under a 10 fA tolerance
+   ``benches/damper.sp`` holds ten tanks, each with the pair and the damper, in one transient. Under the project's abstol of 10 fA it stopped at 0.2 ns with "timestep too small" at the node that carries I1 - I2 to the strong-field flag, while nine of them ran. The flag's input was cut from 1 mV to 10 uV per nA and its envelope given a resting level, which changed nothing. The bench now sets abstol to 1 pA, far below the pair's currents, and the resting level was removed.
+
+Gate charge integrated from saved steps
+   The damper bench first took the charge of each ``damp`` edge with ``meas integ`` over the current of an ammeter in the gate line. At tt it read 14.4 fC on the rising edge and 17.9 fC on the falling one, and the figures moved by half when an unrelated part of the deck changed, because the 10 ns edge spans only a few saved steps. The gate current is now integrated on 1 pF inside the circuit, which gives 9.26 fC and 9.27 fC.
+
 Input pair and rectifier
 ------------------------
 
@@ -227,6 +233,9 @@ Strong fields
 
 Frames above 30 mV do not decode
    The 50 mV and 100 mV frames fail at every corner and the 30 mV frame at slow_cold (``make records_strong``, schematics). The rectifier's two halves clip at different currents, and the offset servo takes the unequal clipping as an offset and holds it after the field. In a copy of the tt frames with the servo node saved (outside the project), that node moved by 260 mV at 100 mV against 8 mV at 20 mV, and the energy stayed at 28 to 42 nA through the off bits against about 1.3 nA at rest, so ``det`` never fell. At 30 mV at slow_cold ``det`` falls 251 us after the field, longer than one 250 us off bit. The fix, an envelope-held servo with equal bounds on both halves and a damper or AGC for the tank's ring-down, is not built, and the item stands in ``signoff/pending`` as ``strong_field_decode``.
+
+AGC on the pair's tail
+   An AGC that cut the pair's tail from 300 nA to 30 nA while ``damp`` was high did not shorten the ring-down (``benches/damper_compare.sp``, tt, pair schematic). The flag watches the very current that the AGC lowers, so ``damp`` fell 130 us after a 300 mV burst and 107 us after a 100 mV one, while the tank still rang above the threshold, and the pair's current took 236 us and 180 us to fall to the 2.85 mV level, as with no block at all. At 100 mV the reduced current also fell below the flag's fall level during the burst. Held on to the end, the AGC still needed 136 us after 300 mV, because the pair carries 77 nA peak of I1 - I2 through its capacitances at 300 mV with any tail current. A switched rppd across the tank (the damper) was built instead, and the damper of the same run took 116 us and 84 us.
 
 Receiver model
 --------------

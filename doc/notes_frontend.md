@@ -1,4 +1,4 @@
-# Front end: gm_pair, rectifier and rect_mirror
+# Front end: gm_pair, rectifier, rect_mirror and damper
 
 ## gm_pair
 
@@ -56,6 +56,87 @@ The output mirrors form a leaf cell of their own, so that they can be drawn in c
 | gb | input | `gn` of the rectifier |
 | fd, gf | inout, input | both on `fd` of the rectifier (fold diode) |
 | iin, iin2 | output | squarer inputs |
+
+## damper
+
+The damper shortens the tank's ring-down after a strong field. While `damp` is high, MS connects R1 across the tank, which lowers its Q from 20 to about 11 and its envelope time constant from 51 us to about 28 us. While `damp` is low, MS is off and the cell loads neither pin measurably, so a 10 mV field sees the tank alone. The rectifier will raise `damp` within a few carrier cycles once the pair's peaks of \|I1 - I2\| exceed about 90 nA (30 mV across the tank), and drop it 100 to 150 us after they fall below about 45 nA (15 mV). The cell draws no supply current, and each edge of `damp` moves 8 to 11 fC through the gate of MS.
+
+| pin | direction | connection | level |
+|---|---|---|---|
+| vdda | supply | no device | 1.08 to 1.32 V |
+| vssa | supply | body of R1, bulk of MS | ground |
+| lcp | inout | R1 | `vcm` plus the tank voltage |
+| lcn | inout | MS | `vcm`, 0.21 to 0.38 V |
+| damp | input | gate of MS | logic level on vdda, high to damp |
+
+The cell is listed in `signoff/rubberwake.toml` with its bench, but `spice/rubberwake_afe.spice` does not instantiate it yet, and the rectifier does not make `damp` yet.
+
+### Choice
+
+A damper on the tank was chosen over an AGC on the pair's tail. `benches/damper_compare.sp` drives the tank and the pair with a 300 us burst at 300 mV and at 100 mV. It times each case from the field's end until the tank stays below 2.85 mV, and until the pair's \|I1 - I2\| stays below 8.48 nA, which the same run finds as the pair's current at 2.85 mV. The pair's drains are held at 0.2 V, as the rectifier holds them, and `benches/damp_flag.spice` stands in for the rectifier's flag with its planned levels and hangover. The damper is 54 kohm through an ideal switch. The AGC cuts the tail from 300 nA to 30 nA while `damp` is high, once on the flag and once held high from 20 us to the end of the run. You run the deck by hand from `benches/`, with the kit's `.spiceinit` beside it and `PDK=ihp-sg13g2` (`ngspice -b damper_compare.sp`). It stands at tt, 1.2 V and 27 C, and the table gives that run, with the pair from its schematic.
+
+| field | case | tank at the field's end (mV) | peak \|I1 - I2\| late in the burst (nA) | tank to 2.85 mV (us) | pair to 8.48 nA (us) | `damp` falls after the field (us) |
+|---|---|---|---|---|---|---|
+| 300 mV | nothing | 299 | 340 | 236 | 236 | |
+| 300 mV | damper on the flag | 168 | 298 | 116 | 116 | 180 |
+| 300 mV | AGC on the flag | 299 | 77 | 236 | 236 | 130 |
+| 300 mV | AGC held on | 299 | 77 | 236 | 136 | |
+| 100 mV | nothing | 99.8 | 241 | 180 | 180 | |
+| 100 mV | damper on the flag | 56.0 | 156 | 84 | 84 | 146 |
+| 100 mV | AGC on the flag | 99.8 | 164 | 180 | 180 | 107, and it also fell during the burst |
+| 100 mV | AGC held on | 99.8 | 35 | 180 | 80 | |
+
+The AGC lowers the very current that the flag watches. On the flag it lets `damp` fall 130 us (300 mV) and 107 us (100 mV) after the field, while the tank still rings above the threshold, and the full gain that returns brings the ring-down back to 236 and 180 us, as with nothing. At 100 mV the reduced current already falls below the flag's fall level during the burst, so the AGC would switch on and off while the field lasts. Held on, it still needs 136 us after 300 mV, because the pair's own gate capacitance carries 77 nA peak of \|I1 - I2\| at 300 mV whatever the tail current, and 136 us is more than the 133 us that a 250 us off bit leaves after the 45 us of the filter and comparator and the 72 us window of the correlator. The damper acts on the tank itself. The damped tank still drives the pair far above the flag's levels (298 and 156 nA), so `damp` holds through the burst, and both fields fall below the threshold within 116 us. Its switch also acts across 600 pF, so the charge of its edges moves the tank by a few microvolts (see the results below).
+
+### Design
+
+| device | size | reason | operating point (tt) |
+|---|---|---|---|
+| R1 | rppd, 0.5 um by 102 um, 51.9 kohm at tt | with MS, 52.2 kohm across the tank gives Q 11, and 10.5 to 11.5 over the rppd corners | 3.2 uA peak at 165 mV across the tank |
+| MS | sg13_lv_nmos, 5 um by 0.13 um | 0.3 kohm on at tt and 0.8 kohm at slow_cold, 0.6% and 1.4% of the tank voltage. The shortest length gives the least gate charge for its conductance | VGS 0.9 V on, -0.3 V off |
+| CW1 | 3 fF | wire load estimate on `tap` | |
+
+MS sits between `tap` and `lcn`, not at `lcp`. `lcn` is held at `vcm` by the bias generator and its cap_cmim, so the channel of MS stays near `vcm` while `lcp` swings, and its gate drive is vdda - `vcm`, at least 0.7 V at slow_cold, whatever the tank voltage. R1 carries the whole swing, and MS stays below 1.4% of the tank voltage at 173 mV (`switch_share_pct`). With `damp` at vssa, the gate of MS sits `vcm` below its channel, -0.21 V at fast_hot, where an lv device at zero gate-source voltage would leak. The cell then loads each pin with more than 5 Gohm and less than 0.02 pF at every corner.
+
+The damped Q sets the flag's hysteresis as well as the ring-down. A field at the flag's rise level (30 mV) gives 15.8 to 17.3 mV across the damped tank (Q 10.5 to 11.5), just above the planned fall level of 15 mV. The rectifier's fall level must therefore stay at or below half its rise level, or the damper will toggle every 100 to 150 us at fields near 30 mV. A lower Q would shorten the ring-down further but would break this margin.
+
+The schematic is `xschem/damper.sch`.
+
+### Testbench
+
+`benches/damper.sp` runs through `signoff sim signoff/rubberwake.toml damper --corner CORNER`. Every part runs at `vcm` of 0.21 V and 0.38 V, the ends of the bias generator's range, and prints the worse of the two.
+
+- Loading. The cell alone, with `damp` at vssa, has one pin driven in AC at 125 kHz and the other held. The bench prints the parallel resistance and capacitance of each pin (`off_r_lcp_mohm`, `off_c_lcp_pf` and the same for `lcn`).
+- Ring-down. The tank, the pair (300 nA tail, drains held at 0.2 V) and the cell get a 300 us burst at 300 mV and at 100 mV, with `damp` from `benches/damp_flag.spice`. The bench prints the tank at the field's end (`peak_300mv_mv`), the time from the field's end to the last half cycle above 2.85 mV (`ring_300mv_us`, which resolves 4 us), the fall of `damp` after the field (`release_300mv_us`), the same at 100 mV, and the voltage across MS against the tank voltage over the last 50 us of the 300 mV burst (`switch_share_pct`).
+- Switching. `damp` rises at 262 us and falls at 422 us with 10 ns edges, at zero crossings of the tank, with the tank at rest and with a steady 10 mV and 300 mV carrier. The step is the tank voltage 40 ns after the edge less a line through the tank voltage 80 and 40 ns before it (`step_rise_0mv_uv` and so on). The gate charge is the gate current of MS integrated on 1 pF in the circuit (`kick_rise_0mv_fc` and so on). With the tank at rest, the bench also prints the largest tank voltage and pair current after the edges (`rest_peak_uv`, `rest_pair_na`).
+
+The rows `damper_off_r_lcp` and `damper_off_r_lcn` (at least 0.85 Mohm), `damper_off_c_lcp` and `damper_off_c_lcn` (at most 6 pF) and `damper_ring_down_300mv` (at most 133 us) hold the cell in `signoff/rubberwake.toml`.
+
+### Results
+
+`signoff sim signoff/rubberwake.toml damper` at each corner, schematic of the damper and of gm_pair, the worse of `vcm` 0.21 V and 0.38 V. A step or kick is given for the rising and the falling edge of `damp`.
+
+| figure | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| off_r_lcp_mohm | 84 500 | 99 500 | 5 370 | at least 0.85 |
+| off_r_lcn_mohm | 272 000 | 871 000 | 5 600 | at least 0.85 |
+| off_c_lcp_pf | 0.018 | 0.018 | 0.017 | at most 6 |
+| off_c_lcn_pf | 0.0048 | 0.0049 | 0.0047 | at most 6 |
+| peak_300mv_mv | 165.6 | 172.9 | 158.2 | |
+| ring_300mv_us | 112.4 | 120.2 | 104.6 | at most 133 |
+| release_300mv_us | 179.3 | 182.5 | 175.2 | |
+| peak_100mv_mv | 55.2 | 57.6 | 52.7 | |
+| ring_100mv_us | 80.6 | 88.1 | 76.5 | |
+| release_100mv_us | 145.9 | 148.7 | 141.8 | |
+| switch_share_pct | 0.60 | 1.38 | 0.43 | |
+| step at rest, rise and fall (uV) | 3.4, 3.8 | 3.8, 4.1 | 2.9, 3.3 | |
+| step at 10 mV, rise and fall (uV) | 3.5, 3.5 | 3.9, 3.9 | 3.0, 3.1 | |
+| step at 300 mV, rise and fall (uV) | 6.2, 3.5 | 7.7, 2.9 | 5.2, 4.3 | |
+| gate charge, rise and fall (fC) | 9.3, 9.3 | 7.8, 7.8 | 10.9, 10.9 | |
+| rest_peak_uv | 3.8 | 4.2 | 3.4 | |
+| rest_pair_na | 0.011 | 0.013 | 0.013 | |
+
+Every edge moves the tank by less than 8 uV, about 1/450 of the receiver's threshold near 3.5 mV, and after an edge at rest the pair's \|I1 - I2\| stays below 0.013 nA, against the 30 nA of a 10 mV carrier. Neither edge can read as a bit. `damp` falls 142 to 183 us after the field, after the tank has rung down, and inside a 250 us off bit.
 
 ## Testbenches
 
