@@ -388,7 +388,7 @@ N 3580 150 3580 220 {}
 N 3580 120 3610 120 {}
 C {lab_pin.sym} 3610 120 0 0 {name=l8 lab=vdda}
 T {MB4, MB1-MB3: half B, the same units on y, with their own switches} 2640 -330 0 0 0.2 0.2 {}
-T {MH 0.5/0.5 adds half B onto x while det is low, so the falling threshold} 2640 -312 0 0 0.2 0.2 {}
+T {MH 0.5/0.5 adds half B onto x while stage 3 is low, so the falling threshold} 2640 -312 0 0 0.2 0.2 {}
 T {is half the rising one} 2640 -294 0 0 0.2 0.2 {}
 N 2460 220 2600 220 {}
 N 2600 220 3160 220 {}
@@ -514,10 +514,10 @@ N 4420 360 4450 360 {}
 N 4450 360 4450 410 {}
 N 4450 410 4420 410 {}
 T {Current comparator with hysteresis: rising threshold Iu (12 + 2 code) from trim[2:0], falling threshold Iu (8 + code)} 60 -460 0 0 0.25 0.25 {}
-T {at rest (tt, code 4, e 1.06 nA): x and y 1.19 V, stage1 0 V, stage2 1.2 V, det 0 V; rising threshold 5.2 nA on a 0.25 nA/ms ramp} 60 -420 0 0 0.25 0.25 {}
-T {MSP1-MSP3 8/8 and MSN1-MSN3 1/4: 6 nA starve of each stage, so no} 4060 600 0 0 0.2 0.2 {}
+T {at rest (tt, code 4, e 1.06 nA): x and y 1.19 V, stage1 0 V, stage2 1.2 V, stage3 0 V, det 0 V; rising threshold 5.2 nA on a 0.25 nA/ms ramp} 60 -420 0 0 0.25 0.25 {}
+T {MSP1-MSP3 8/8 and MSN1-MSN3 1/4: 6 nA starve of stages 1 to 3, so no} 4060 600 0 0 0.2 0.2 {}
 T {crossbar current while x moves slowly} 4060 618 0 0 0.2 0.2 {}
-T {MIP, MIN: 0.5/0.5 inverters} 4060 644 0 0 0.2 0.2 {}
+T {MIP1-MIP3, MIN1-MIN3: 0.5/0.5 inverters} 4060 644 0 0 0.2 0.2 {}
 N 360 320 920 320 {}
 N 920 320 1480 320 {}
 N 1480 320 1620 320 {}
@@ -528,7 +528,6 @@ N 4060 320 4060 180 {}
 N 4060 180 4080 180 {}
 C {lab_pin.sym} 2540 260 0 0 {name=l20 lab=vssa}
 N 4420 180 4470 180 {}
-N 4470 140 4470 180 {}
 N 4470 180 4470 540 {}
 N 4470 540 2400 540 {}
 N 2400 540 2400 250 {}
@@ -695,14 +694,14 @@ N 3940 -100 4080 -100 {}
 N 4080 -100 4220 -100 {}
 N 4220 -100 4360 -100 {}
 N 4360 -100 4530 -100 {}
-T {CW1-CW6: wire load estimates} 4060 670 0 0 0.2 0.2 {}
+T {CW1-CW10: wire load estimates} 4060 670 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -200 0 0 {name=p1 lab=vdda}
 C {iopin.sym} 4670 480 0 0 {name=p2 lab=vssa}
 C {ipin.sym} 100 340 0 0 {name=p3 lab=e}
 C {ipin.sym} 390 820 0 0 {name=p4 lab=trim2}
 C {ipin.sym} 210 820 0 0 {name=p5 lab=trim1}
 C {ipin.sym} 30 820 0 0 {name=p6 lab=trim0}
-C {opin.sym} 4470 140 0 0 {name=p7 lab=det}
+C {opin.sym} 5860 420 0 0 {name=p7 lab=det}
 C {ipin.sym} 40 -100 0 0 {name=p8 lab=ib_cmp}
 C {sg13g2_pr/cap_cmim.sym} 4200 120 0 0 {name=CPU1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 N 4200 150 4200 180 {}
@@ -714,5 +713,147 @@ N 4470 180 4510 180 {}
 N 4510 180 4510 210 {}
 C {sg13g2_pr/cap_cmim.sym} 4510 240 0 0 {name=CPU3 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 4510 270 0 0 {name=l_pu3 lab=vssa}
-T {CPU1-CPU3: 3/3 cap_cmim to the rail that holds each stage at its rest state} 4060 700 0 0 0.2 0.2 {}
+T {CPU1-CPU4: 3/3 cap_cmim to the rail that holds each starved stage at its rest state} 4060 700 0 0 0.2 0.2 {}
 T {while the bias starts, so det stays low at power-up (98 us high at slow_cold without them)} 4060 718 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5060 240 0 0 {name=MSP4 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=5.44p as=5.44p pd=32.68u ps=32.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5060 360 0 0 {name=MIP4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.051p as=0.051p pd=0.98u ps=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5060 480 0 0 {name=MIN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5060 600 0 0 {name=MSN4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 240 0 0 {name=MSP5 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 360 0 0 {name=MIP5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5280 480 0 0 {name=MIN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5420 540 0 0 {name=MSK l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5460 660 0 1 {name=MKP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 360 0 0 {name=MDP1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.102p as=0.102p pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 480 0 0 {name=MDN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.051p as=0.051p pd=0.98u ps=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5760 360 0 0 {name=MDP2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5760 480 0 0 {name=MDN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/cap_cmim.sym} 5160 360 0 0 {name=CPU4 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 5340 750 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 5530 450 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 5680 450 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 5830 450 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
+N 5080 210 5080 180 {}
+C {lab_pin.sym} 5080 180 0 0 {name=l28 lab=vdda}
+N 5080 240 5110 240 {}
+C {lab_pin.sym} 5110 240 0 0 {name=l29 lab=vdda}
+N 5040 240 5020 240 {}
+C {lab_pin.sym} 5020 240 0 0 {name=l30 lab=ib_cmp}
+N 5080 270 5080 330 {}
+N 5080 360 5110 360 {}
+C {lab_pin.sym} 5110 360 0 0 {name=l31 lab=vdda}
+N 5080 390 5080 420 {}
+N 5080 420 5080 450 {}
+N 5080 480 5110 480 {}
+C {lab_pin.sym} 5110 480 0 0 {name=l32 lab=vssa}
+N 5080 510 5080 570 {}
+N 5080 600 5110 600 {}
+C {lab_pin.sym} 5110 600 0 0 {name=l33 lab=vssa}
+N 5080 630 5080 660 {}
+C {lab_pin.sym} 5080 660 0 0 {name=l34 lab=vssa}
+N 5040 360 5020 360 {}
+N 5020 360 5020 480 {}
+N 5020 480 5040 480 {}
+N 4470 540 5020 540 {}
+N 5020 540 5020 480 {}
+N 4590 120 4990 120 {}
+N 4990 120 4990 600 {}
+N 4990 600 5040 600 {}
+N 5160 330 5160 300 {}
+C {lab_pin.sym} 5160 300 0 0 {name=l35 lab=vdda}
+N 5160 390 5160 420 {}
+N 5080 420 5240 420 {}
+N 5240 480 5240 720 {}
+N 5240 720 5440 720 {}
+N 5340 780 5340 800 {}
+C {lab_pin.sym} 5340 800 0 0 {name=l36 lab=vssa}
+N 5300 210 5300 180 {}
+C {lab_pin.sym} 5300 180 0 0 {name=l37 lab=vdda}
+N 5300 240 5330 240 {}
+C {lab_pin.sym} 5330 240 0 0 {name=l38 lab=vdda}
+N 5260 240 5240 240 {}
+C {lab_pin.sym} 5240 240 0 0 {name=l39 lab=ib_cmp}
+N 5300 270 5300 330 {}
+N 5300 360 5330 360 {}
+C {lab_pin.sym} 5330 360 0 0 {name=l40 lab=vdda}
+N 5300 390 5300 420 {}
+N 5300 420 5300 450 {}
+N 5300 480 5330 480 {}
+C {lab_pin.sym} 5330 480 0 0 {name=l41 lab=vssa}
+N 5300 510 5300 540 {}
+C {lab_pin.sym} 5300 540 0 0 {name=l42 lab=vssa}
+N 5260 360 5240 360 {}
+N 5240 360 5240 480 {}
+N 5240 480 5260 480 {}
+N 5300 420 5560 420 {}
+N 5500 420 5500 660 {}
+N 5500 660 5480 660 {}
+N 5530 480 5530 500 {}
+C {lab_pin.sym} 5530 500 0 0 {name=l43 lab=vssa}
+N 5440 510 5440 480 {}
+C {lab_pin.sym} 5440 480 0 0 {name=l44 lab=vdda}
+N 5440 540 5470 540 {}
+C {lab_pin.sym} 5470 540 0 0 {name=l45 lab=vdda}
+N 5400 540 5380 540 {}
+C {lab_pin.sym} 5380 540 0 0 {name=l46 lab=ib_cmp}
+N 5440 570 5440 630 {}
+N 5440 660 5410 660 {}
+C {lab_pin.sym} 5410 660 0 0 {name=l47 lab=vdda}
+N 5440 690 5440 720 {}
+N 5620 330 5620 300 {}
+C {lab_pin.sym} 5620 300 0 0 {name=l48 lab=vdda}
+N 5620 360 5650 360 {}
+C {lab_pin.sym} 5650 360 0 0 {name=l49 lab=vdda}
+N 5620 390 5620 420 {}
+N 5620 420 5620 450 {}
+N 5620 480 5650 480 {}
+C {lab_pin.sym} 5650 480 0 0 {name=l50 lab=vssa}
+N 5620 510 5620 540 {}
+C {lab_pin.sym} 5620 540 0 0 {name=l51 lab=vssa}
+N 5580 360 5560 360 {}
+N 5560 360 5560 480 {}
+N 5560 480 5580 480 {}
+N 5620 420 5720 420 {}
+N 5680 480 5680 500 {}
+C {lab_pin.sym} 5680 500 0 0 {name=l52 lab=vssa}
+N 5780 330 5780 300 {}
+C {lab_pin.sym} 5780 300 0 0 {name=l53 lab=vdda}
+N 5780 360 5810 360 {}
+C {lab_pin.sym} 5810 360 0 0 {name=l54 lab=vdda}
+N 5780 390 5780 420 {}
+N 5780 420 5780 450 {}
+N 5780 480 5810 480 {}
+C {lab_pin.sym} 5810 480 0 0 {name=l55 lab=vssa}
+N 5780 510 5780 540 {}
+C {lab_pin.sym} 5780 540 0 0 {name=l56 lab=vssa}
+N 5740 360 5720 360 {}
+N 5720 360 5720 480 {}
+N 5720 480 5740 480 {}
+N 5780 420 5860 420 {}
+N 5830 480 5830 500 {}
+C {lab_pin.sym} 5830 500 0 0 {name=l57 lab=vssa}
+T {Output stage: stage 3 drives MH and stage 4 only, and det leaves through stages 4 and 5 and the driver} 4700 860 0 0 0.2 0.2 {}
+T {MSP4 16/1 and MSN4 2/4: 69 and 20 nA starve of stage 4, so stage 4 pulls up harder than it pulls down} 4700 878 0 0 0.2 0.2 {}
+T {MIP4 0.15/4: weak switch, so stage 4 falls only once MIP4 passes less than 14 nA, at 0.8 V of stage 3 (tt),} 4700 896 0 0 0.2 0.2 {}
+T {0.6 V at slow_cold and 1.0 V at fast_hot, above the 0.59 V that stage 3 reaches at power-up (fast_hot, code 0)} 4700 914 0 0 0.2 0.2 {}
+T {MSK 2/2 and MKP 0.5/0.5: 6 nA keeper from stage 5, dropped as det rises and restored as it falls, so stage 4 snaps} 4700 932 0 0 0.2 0.2 {}
+T {with 30 mV of hysteresis at stage 3 and settles at a rail even while stage 3 creeps} 4700 950 0 0 0.2 0.2 {}
+T {MSP5 8/1: 38 nA starve of the pull-up of stage 5 alone, so its unstarved MIN5 holds det low from the first volts of the ramp} 4700 968 0 0 0.2 0.2 {}
+T {MIN4, MIN5 0.5/0.13: minimum length, the lowest off-state leakage of the lv nMOS} 4700 986 0 0 0.2 0.2 {}
+T {MDP1 0.3/2, MDN1 0.15/0.13: weak first inverter, its crowbar limited on the 0.1 us edge of stage 5} 4700 1004 0 0 0.2 0.2 {}
+T {MDP2 1/0.5, MDN2 0.5/0.13: det driver, 25 ns edges into a standard-cell input and 1 pF (tt)} 4700 1022 0 0 0.2 0.2 {}
+T {at rest (tt): stage 4 1.2 V, stage 5 0 V, driver input 1.2 V, det 0 V, 0.2 nA of leakage (1.8 nA at fast_hot);} 4700 1040 0 0 0.2 0.2 {}
+T {an edge draws at most the starve currents while stage 3 moves, and the load charge} 4700 1058 0 0 0.2 0.2 {}
