@@ -715,13 +715,13 @@ C {sg13g2_pr/cap_cmim.sym} 4510 240 0 0 {name=CPU3 model=cap_cmim w=3u l=3u m=1 
 C {lab_pin.sym} 4510 270 0 0 {name=l_pu3 lab=vssa}
 T {CPU1-CPU4: 3/3 cap_cmim to the rail that holds each starved stage at its rest state} 4060 700 0 0 0.2 0.2 {}
 T {while the bias starts, so det stays low at power-up (98 us high at slow_cold without them)} 4060 718 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5060 240 0 0 {name=MSP4 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=5.44p as=5.44p pd=32.68u ps=32.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 5060 240 0 0 {name=MSP4 l=1u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=8.16p as=8.16p pd=48.68u ps=48.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5060 360 0 0 {name=MIP4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.051p as=0.051p pd=0.98u ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5060 480 0 0 {name=MIN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5060 600 0 0 {name=MSN4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 5060 600 0 0 {name=MSN4 l=4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.02p as=1.02p pd=6.68u ps=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5280 240 0 0 {name=MSP5 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -846,11 +846,11 @@ N 5780 420 5860 420 {}
 N 5830 480 5830 500 {}
 C {lab_pin.sym} 5830 500 0 0 {name=l57 lab=vssa}
 T {Output stage: stage 3 drives MH and stage 4 only, and det leaves through stages 4 and 5 and the driver} 4700 860 0 0 0.2 0.2 {}
-T {MSP4 16/1 and MSN4 2/4: 69 and 20 nA starve of stage 4, so stage 4 pulls up harder than it pulls down} 4700 878 0 0 0.2 0.2 {}
-T {MIP4 0.15/4: weak switch, so stage 4 falls only once MIP4 passes less than 14 nA, at 0.8 V of stage 3 (tt),} 4700 896 0 0 0.2 0.2 {}
-T {0.6 V at slow_cold and 1.0 V at fast_hot, above the 0.59 V that stage 3 reaches at power-up (fast_hot, code 0)} 4700 914 0 0 0.2 0.2 {}
+T {MSP4 24/1 and MSN4 3/4: 100 and 33 nA starve of stage 4, so stage 4 pulls up three times harder than it pulls down} 4700 878 0 0 0.2 0.2 {}
+T {MIP4 0.15/4: weak switch, so stage 4 falls only once stage 3 reaches 0.71 V (tt), 0.50 V at slow_cold and 0.96 V at fast_hot,} 4700 896 0 0 0.2 0.2 {}
+T {above the 0.59 V that stage 3 reaches at power-up (fast_hot, code 0), and rises again below 0.52, 0.45 and 0.92 V} 4700 914 0 0 0.2 0.2 {}
 T {MSK 2/2 and MKP 0.5/0.5: 6 nA keeper from stage 5, dropped as det rises and restored as it falls, so stage 4 snaps} 4700 932 0 0 0.2 0.2 {}
-T {with 30 mV of hysteresis at stage 3 and settles at a rail even while stage 3 creeps} 4700 950 0 0 0.2 0.2 {}
+T {and settles at a rail even while stage 3 creeps} 4700 950 0 0 0.2 0.2 {}
 T {MSP5 8/1: 38 nA starve of the pull-up of stage 5 alone, so its unstarved MIN5 holds det low from the first volts of the ramp} 4700 968 0 0 0.2 0.2 {}
 T {MIN4, MIN5 0.5/0.13: minimum length, the lowest off-state leakage of the lv nMOS} 4700 986 0 0 0.2 0.2 {}
 T {MDP1 0.3/2, MDN1 0.15/0.13: weak first inverter, its crowbar limited on the 0.1 us edge of stage 5} 4700 1004 0 0 0.2 0.2 {}
