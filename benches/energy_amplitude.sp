@@ -34,7 +34,11 @@ xfilter vdda 0 iout e_filter iemon lp_filter
 vsense e_filter e 0
 xcompare vdda 0 e vdda vdda vdda det compare_bias comparator
 vmon iemon 0 0.6
-cdet det 0 5f
+
+* det into one standard-cell input on the logic rail and 1 pF of route
+vlogic logic_supply 0 {vdd}
+xload det_logic det logic_supply 0 sg13g2_buf_1
+cdet det 0 1p
 
 .save i(vsense)
 .tran 0.2u 1.6m 0 0.2u

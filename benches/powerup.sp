@@ -51,6 +51,11 @@ xreceiver vdda 0 lcp lcn ibias trim2 trim1 trim0 iemon det clk rst_n wake_clr
 vmon iemon 0 0.6
 cwake wake 0 1p
 
+* det into the PMIC's standard-cell input on the logic rail and 1 pF of route
+vlogic logic_supply 0 pwl(0 0 {ramp} {vdd})
+xpmic det_pmic det logic_supply 0 sg13g2_buf_1
+cdet det 0 1p
+
 .control
 save v(wake) v(det) i(vmon)
 tran 0.2u $&stop_time 0 0.2u

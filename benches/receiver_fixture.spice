@@ -15,8 +15,9 @@ ctank lcp lcn 600p
 .include trim_pins.spice
 xtrim trim2 trim1 trim0 0 trim_pins code={trim}
 
-* front end with the monitor pin held by the PMIC, and det into one standard-cell input on the logic rail
+* front end with the monitor pin held by the PMIC, and det into one standard-cell input on the logic rail and 1 pF of route
 xafe vdda 0 lcp lcn ibias trim2 trim1 trim0 iemon det rubberwake_afe
 vmon iemon 0 0.6
 vlogic logic_supply 0 {vdd}
 xload det_logic det logic_supply 0 sg13g2_buf_1
+cdet det 0 1p

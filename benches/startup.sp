@@ -52,6 +52,7 @@ xfilter vdda 0 iout e iemon lp_filter
 xcompare vdda 0 e trim2 trim1 trim0 det compare_bias comparator
 vmon iemon 0 0.6
 xload det_logic det vdda 0 sg13g2_buf_1
+cdet det 0 1p
 
 * trim code 3, pins strapped to the rails through 1 kohm
 rtrim2 trim2 0 1k

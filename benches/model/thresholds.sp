@@ -34,7 +34,11 @@ re vdda e 10g
 
 xtrim trim2 trim1 trim0 0 trim_pins code={code}
 xcompare vdda 0 e trim2 trim1 trim0 det compare_bias comparator
-cdet det 0 5f
+
+* det into one standard-cell input on the logic rail and 1 pF of route
+vlogic logic_supply 0 {vdd}
+xload det_logic det logic_supply 0 sg13g2_buf_1
+cdet det 0 1p
 
 .control
 save v(det)
