@@ -17,6 +17,8 @@
 .csparam half_supply={vdd/2}
 .csparam field_on={frame_start + 2*bit_time}
 .csparam field_off={frame_start + 4*bit_time}
+.csparam edge_low={0.1*vdd}
+.csparam edge_high={0.9*vdd}
 
 * supply and the PMIC's bias current through its source impedance
 vdd vdda 0 {vdd}
@@ -61,6 +63,11 @@ xreceiver vdda 0 lcp lcn ibias trim2 trim1 trim0 iemon det clk rst_n wake_clr
 vmon iemon 0 0.6
 cwake wake 0 1p
 
+* det into the PMIC's standard-cell input on the logic rail and 1 pF of route
+vlogic logic_supply 0 {vdd}
+xpmic det_pmic det logic_supply 0 sg13g2_buf_1
+cdet det 0 1p
+
 .control
 save v(wake) v(det)
 tran 0.2u 3.3m 0 0.2u
@@ -86,5 +93,32 @@ let det_rise_us = (det_up - field_on) * 1e6
 let det_fall_us = (det_down - field_off) * 1e6
 echo "det_rise_us = $&det_rise_us"
 echo "det_fall_us = $&det_fall_us"
+
+* Time every det edge from 10% to 90% of the supply and keep the slowest
+* Pair the crossings by count, so a runt or a missing edge prints 1e9 instead of a pair from two edges.
+let above = v(det) gt edge_low
+let lower_rises = mean(above[1, points - 1] * (1 - above[0, points - 2])) * (points - 1)
+let lower_falls = mean(above[0, points - 2] * (1 - above[1, points - 1])) * (points - 1)
+let above = v(det) gt edge_high
+let upper_rises = mean(above[1, points - 1] * (1 - above[0, points - 2])) * (points - 1)
+let upper_falls = mean(above[0, points - 2] * (1 - above[1, points - 1])) * (points - 1)
+let det_edge_us = 1e9
+if lower_rises > 0 and upper_rises = lower_rises and lower_falls = lower_rises and upper_falls = lower_rises
+  let det_edge_us = 0
+  let edge = 1
+  while edge <= lower_rises
+    meas tran edge_start when v(det)=$&edge_low rise=$&edge
+    meas tran edge_end when v(det)=$&edge_high rise=$&edge
+    let span_us = (edge_end - edge_start) * 1e6
+    let det_edge_us = (span_us gt det_edge_us) * span_us + (span_us le det_edge_us) * det_edge_us
+    meas tran edge_start when v(det)=$&edge_high fall=$&edge
+    meas tran edge_end when v(det)=$&edge_low fall=$&edge
+    let span_us = (edge_end - edge_start) * 1e6
+    let det_edge_us = (span_us gt det_edge_us) * span_us + (span_us le det_edge_us) * det_edge_us
+    let edge = edge + 1
+  end
+end
+echo "det_edges = $&lower_rises"
+echo "det_edge_us = $&det_edge_us"
 .endc
 .end
