@@ -715,21 +715,19 @@ C {sg13g2_pr/cap_cmim.sym} 4510 240 0 0 {name=CPU3 model=cap_cmim w=3u l=3u m=1 
 C {lab_pin.sym} 4510 270 0 0 {name=l_pu3 lab=vssa}
 T {CPU1-CPU4: 3/3 cap_cmim to the rail that holds each starved stage at its rest state} 4060 700 0 0 0.2 0.2 {}
 T {while the bias starts, so det stays low at power-up (98 us high at slow_cold without them)} 4060 718 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5060 240 0 0 {name=MSP4 l=1u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=8.16p as=8.16p pd=48.68u ps=48.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5060 360 0 0 {name=MIP4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.051p as=0.051p pd=0.98u ps=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5060 480 0 0 {name=MIN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5060 600 0 0 {name=MSN4 l=4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.02p as=1.02p pd=6.68u ps=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5280 240 0 0 {name=MSP5 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 240 0 0 {name=MSP5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5280 360 0 0 {name=MIP5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5280 480 0 0 {name=MIN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5420 540 0 0 {name=MSK l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 5420 540 0 0 {name=MSK l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5460 660 0 1 {name=MKP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -746,13 +744,6 @@ C {sg13g2_pr/cap_cpara.sym} 5340 750 0 0 {name=CW7 model=cparasitic C=2f spicepr
 C {sg13g2_pr/cap_cpara.sym} 5530 450 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 5680 450 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 5830 450 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-N 5080 210 5080 180 {}
-C {lab_pin.sym} 5080 180 0 0 {name=l28 lab=vdda}
-N 5080 240 5110 240 {}
-C {lab_pin.sym} 5110 240 0 0 {name=l29 lab=vdda}
-N 5040 240 5020 240 {}
-C {lab_pin.sym} 5020 240 0 0 {name=l30 lab=ib_cmp}
-N 5080 270 5080 330 {}
 N 5080 360 5110 360 {}
 C {lab_pin.sym} 5110 360 0 0 {name=l31 lab=vdda}
 N 5080 390 5080 420 {}
@@ -846,14 +837,18 @@ N 5780 420 5860 420 {}
 N 5830 480 5830 500 {}
 C {lab_pin.sym} 5830 500 0 0 {name=l57 lab=vssa}
 T {Output stage: stage 3 drives MH and stage 4 only, and det leaves through stages 4 and 5 and the driver} 4700 860 0 0 0.2 0.2 {}
-T {MSP4 24/1 and MSN4 3/4: 100 and 33 nA starve of stage 4, so stage 4 pulls up three times harder than it pulls down} 4700 878 0 0 0.2 0.2 {}
-T {MIP4 0.15/4: weak switch, so stage 4 falls only once stage 3 reaches 0.71 V (tt), 0.50 V at slow_cold and 0.96 V at fast_hot,} 4700 896 0 0 0.2 0.2 {}
-T {above the 0.59 V that stage 3 reaches at power-up (fast_hot, code 0), and rises again below 0.52, 0.45 and 0.92 V} 4700 914 0 0 0.2 0.2 {}
-T {MSK 2/2 and MKP 0.5/0.5: 6 nA keeper from stage 5, dropped as det rises and restored as it falls, so stage 4 snaps} 4700 932 0 0 0.2 0.2 {}
-T {and settles at a rail even while stage 3 creeps} 4700 950 0 0 0.2 0.2 {}
-T {MSP5 8/1: 38 nA starve of the pull-up of stage 5 alone, so its unstarved MIN5 holds det low from the first volts of the ramp} 4700 968 0 0 0.2 0.2 {}
-T {MIN4, MIN5 0.5/0.13: minimum length, the lowest off-state leakage of the lv nMOS} 4700 986 0 0 0.2 0.2 {}
-T {MDP1 0.3/2, MDN1 0.15/0.13: weak first inverter, its crowbar limited on the 0.1 us edge of stage 5} 4700 1004 0 0 0.2 0.2 {}
-T {MDP2 1/0.5, MDN2 0.5/0.13: det driver, 25 ns edges into a standard-cell input and 1 pF (tt)} 4700 1022 0 0 0.2 0.2 {}
-T {at rest (tt): stage 4 1.2 V, stage 5 0 V, driver input 1.2 V, det 0 V, 0.2 nA of leakage (1.8 nA at fast_hot);} 4700 1040 0 0 0.2 0.2 {}
-T {an edge draws at most the starve currents while stage 3 moves, and the load charge} 4700 1058 0 0 0.2 0.2 {}
+T {MSN4 3/4: 33 nA starve of the pull-down of stage 4, whose pull-up is MIP4 alone} 4700 878 0 0 0.2 0.2 {}
+T {MIP4 0.15/4: weak pull-up, so stage 4 falls only once MIP4 passes less than MSN4 less the keeper, with stage 3 at 0.77 V (tt),} 4700 896 0 0 0.2 0.2 {}
+T {0.57 V at slow_cold and 1.00 V at fast_hot, above the 0.59 V that stage 3 reaches at power-up (fast_hot, code 0);} 4700 914 0 0 0.2 0.2 {}
+T {it rises again below 0.75, 0.56 and 0.98 V} 4700 932 0 0 0.2 0.2 {}
+T {MSK 1/1 and MKP 0.5/0.5: 6 nA keeper from stage 5, dropped as det rises and restored as it falls, so stage 4 snaps} 4700 950 0 0 0.2 0.2 {}
+T {and settles at a rail even while stage 3 creeps} 4700 968 0 0 0.2 0.2 {}
+T {MSP5 4/0.5: 31 nA starve of the pull-up of stage 5 alone, so its unstarved MIN5 holds det low from the first volts of the ramp} 4700 986 0 0 0.2 0.2 {}
+T {MSK and MSP5 are short and small on purpose: gate leakage of larger devices on ib_cmp lowered every threshold by 0.3% at fast_hot} 4700 1004 0 0 0.2 0.2 {}
+T {MIN4, MIN5 0.5/0.13: minimum length, the lowest off-state leakage of the lv nMOS} 4700 1022 0 0 0.2 0.2 {}
+T {MDP1 0.3/2, MDN1 0.15/0.13: weak first inverter, its crowbar limited on the 0.1 us edge of stage 5} 4700 1040 0 0 0.2 0.2 {}
+T {MDP2 1/0.5, MDN2 0.5/0.13: det driver, 25 ns edges into a standard-cell input and 1 pF (tt)} 4700 1058 0 0 0.2 0.2 {}
+T {at rest (tt): stage 4 1.2 V, stage 5 0 V, driver input 1.2 V, det 0 V, 0.2 nA of leakage (1.9 nA at fast_hot);} 4700 1076 0 0 0.2 0.2 {}
+T {an edge draws at most the starve currents while stage 3 moves, and the load charge} 4700 1094 0 0 0.2 0.2 {}
+N 5080 330 5080 300 {}
+C {lab_pin.sym} 5080 300 0 0 {name=l58 lab=vdda}
