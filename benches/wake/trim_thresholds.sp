@@ -3,6 +3,9 @@
 .include @NETLIST@
 .include @ROOT@/benches/trim_pins.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
+* Hold the truncation error tighter than the default trtol of 7: at 70 C the step collapsed
+* ("timestep too small" at ibias) at some step sizes just as the comparator began to trip
+.options trtol=1
 
 * Trim conditions: the corner's process at 1.2 V and 27 C
 .temp 27
