@@ -1,4 +1,4 @@
-# Front end: gm_pair, rectifier and rect_mirror
+# Front end: gm_pair, rectifier, rect_mirror and the comparator output
 
 ## gm_pair
 
@@ -56,6 +56,41 @@ The output mirrors form a leaf cell of their own, so that they can be drawn in c
 | gb | input | `gn` of the rectifier |
 | fd, gf | inout, input | both on `fd` of the rectifier (fold diode) |
 | iin, iin2 | output | squarer inputs |
+
+## comparator output
+
+The comparator's three current-starved stages stay inside the cell. Stage 3 drives the hysteresis switch MH and the output stage, and nothing else, so the thresholds and the hysteresis are still set by the current units alone. `det` leaves the cell through a regenerative stage 4, a stage 5 whose pull-up alone is starved, and two inverters on vdda (MDP1 and MDN1, then the driver MDP2 and MDN2).
+
+Stage 4 sets a weak pull-up, MIP4 (0.15/4 um, straight from vdda), against a 33 nA pull-down, MSN4 on `nb`. It falls once MIP4 passes less than that, which happens when stage 3 has risen to 0.77 V at tt, 0.57 V at slow_cold and 1.00 V at fast_hot. A 6 nA keeper (MSK and MKP) from stage 5 holds stage 4 up while `det` is low and lets go as `det` rises. Stage 4 therefore snaps, with about 15 mV of hysteresis at stage 3, and it settles at a rail even at fast_hot, where stage 3 creeps towards the rail for several microseconds. Stage 5 starves only its pull-up (31 nA, MSP5). Its unstarved pull-down MIN5 holds `det` low from the first volts of a supply ramp, and CPU4 holds stage 4 high until the bias has started, as CPU1 to CPU3 do for the starved stages.
+
+While stage 3 moves, the output stage draws no more than the starve currents. The two inverters see only the short edge of stage 5, so their crowbar current is brief, and the driver charges the load in about 25 ns. At rest nothing flows but leakage.
+
+Stage 4 trips well above mid-rail on purpose. At fast_hot and code 0 the energy comes close to the threshold during power-up, and stage 3 reached 0.59 V without a decision in the power-up record made before the output stage existed. An output stage that tripped near the nMOS threshold turned this into a pulse on `det` (`doc/failures.rst`). The price is a later rise of `det`: 3.1 us at tt and 5.0 us at fast_hot later than with the comparator of commit 31e6faf in the same frame, while the fall moves by less than 2 us (`signoff sim` of `wake_10mv` on 31e6faf at fast_hot, and its tt frame deck rerun with that comparator).
+
+Note that MSK and MSP5 are short and small. They hang on the gate line `ib_cmp` of the threshold units, and the gate leakage of larger pMOS there lowered every threshold by 0.3% at the fast process. The thresholds now lie within 0.04% of those in `model/params_*.txt` (the model bench's threshold decks of each corner, run by hand on commit 02b1f9e).
+
+| pin | direction | connection in the receiver |
+|---|---|---|
+| vdda, vssa | supply | |
+| e | input | energy from `lp_filter` |
+| trim2, trim1, trim0 | input | static code from the PMIC |
+| ib_cmp | bias | 6 nA sunk by `bias_gen` |
+| det | output | CMOS level on vdda, into the correlator's buffer, one standard-cell input of the PMIC and 1 pF of route |
+
+Every bench that has `det` loads it with one `sg13g2_buf_1` input and 1 pF, and the wake and power-up frames add the PMIC's input beside the correlator's buffer. The wake frame (`benches/wake/frame.sp`) prints the slowest 10% to 90% edge of `det` over the frame as `det_edge_us`, and 1e9 when an edge is missing or cut short. The row `det_edge` holds it under 1 us at every corner.
+
+`signoff sim signoff/rubberwake.toml wake_10mv --corner CORNER` on commit 02b1f9e, extracted core, every other cell from its schematic:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| trim code | 4 | 2 | 5 |
+| threshold at the trim conditions (mV) | 4.03 | 3.89 | 4.03 |
+| latency (us) | −4.25 | −4.26 | −34.8 |
+| `det_rise_us` | 71.2 | 66.0 | 78.4 |
+| `det_fall_us` | 123.4 | 133.2 | 104.4 |
+| `det_edge_us` | 0.026 | 0.029 | 0.025 |
+
+At tt on the same commit, `wake_3mv` gives no wake, `idle_current` 0.766 uA (0.767 uA with the comparator of 31e6faf in the same deck) and `startup` 113.9 us. The energy at 4 mV that the trim search reads at fast_hot moved from 6.26 to 6.29 nA. That shift follows the operating point that ngspice finds, not the circuit. In the fast_hot `trim_energy` deck rerun by hand with the comparator of 31e6faf, one more nMOS gate on `nb` moves the operating point from gmin stepping to source stepping and gives the same 6.29 nA, while 100 fF on `nb` changes nothing.
 
 ## Testbenches
 
