@@ -174,6 +174,21 @@ Thin-oxide input mirror at fast_hot
 det high at power-up
    With the rail ramped from 0 V in 10 us, the comparator's threshold and starve currents stay off until the bias generator has started (about 100 us at slow_cold). Node ``x`` then rests near ground, which reads as energy above the threshold, and the starved stages float, so ``det`` sat at 0.56 V for 98 us at slow_cold and reached 0.63 V at tt (power-up record). A 3/3 um cap_cmim on each stage output, to the rail of that stage's rest state, holds ``det`` low until the bias arrives (63 mV peak at slow_cold with 30 fF). At fast_hot and code 0 this is not enough, and the power-up record still shows ``det`` high for 98 us. There the rest energy rises to 2.97 nA within 20 us, close to the rising threshold of code 0, while the comparator's bias line, which carries about 7 pF of threshold-unit gates, takes about 150 us to settle, and the stages' leakage at 70 C charges the capacitors within 100 us. At code 6, which the trim search then picked at fast_hot, ``det`` peaked at 0.58 V of the 1.32 V rail and did not switch. With the threshold units shortened to 1/30 um ("Trim thresholds read on a fast ramp"), the power-up record shows ``det`` peaking at 0.59 V at code 0 and at 0.09 V at code 5, which the search now picks at fast_hot, and never above half the rail, so the case is closed with 70 mV of margin at code 0.
 
+Output stage tripped by the power-up rise
+   A stage 4 whose pull-down starve (50 nA) outweighed its pull-up starve (22 nA) tripped with stage 3 near the nMOS threshold, about 0.3 V at fast_hot. During power-up at fast_hot and code 0, stage 3 rose to 0.56 V without a decision, and ``det`` went high for 18 us (the comparator with the whole front end, 10 us ramp, schematics). Stage 4 now trips where its weak pull-up MIP4 gives way to its pull-down, with stage 3 at 0.57 to 1.00 V over the corners.
+
+Stage 4 hovering at fast_hot
+   A stage 4 with an unstarved 0.5/0.5 um pull-up and a 50 nA pull-down tripped with stage 3 at 1.08 V at fast_hot, where stage 3 creeps towards the rail, and then hovered near 0.2 V. The next inverter sat near mid-rail for about 0.3 us, and each rising edge on a slow ramp drew about 3 pC beyond the charge of the load. The keeper from stage 5 now takes stage 4 to a rail as soon as stage 5 moves.
+
+Keeper that latched at low supply
+   A keeper that pulled stage 4 down from stage 5 (an nMOS starved from ``nb``) latched the wrong way on a 1 ms ramp at fast_hot. Below about 0.2 V of supply, leakage raised stage 5, the keeper held stage 4 low, and ``det`` followed the rail up to 0.2 V until the bias started. The keeper now pulls stage 4 up while ``det`` is low, which is the state that the leakage at low supply favours.
+
+Gate leakage on the threshold line
+   With 36 um2 of starve and keeper gates on ``ib_cmp``, a 24/1 um pull-up starve of stage 4 among them, every rising threshold read 0.3% low at the fast process, 1.2 V and 27 C (5.812 against 5.829 nA at code 4 on the 0.25 nA/ms ramp). Feeding those gates from an ideal copy of the line restored it. Stage 4 now pulls up through MIP4 alone, and the two devices left on the line have 3 um2 of gate.
+
+Threshold deck stopped at the trip at 70 C
+   With the output stage, the model bench's threshold deck at the fast process, 1.2 V and 70 C stopped with "Timestep too small" at ``ibias`` at steps of 5 us and 20 us, just as stage 3 began to rise. The comparator without the output stage stopped the same way at 10 us. With ``trtol=1`` in both threshold decks the same case ran at every step from 3 to 20 us, and every threshold deck of the model bench ran at each corner.
+
 Bias generator
 --------------
 
