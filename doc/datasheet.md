@@ -15,7 +15,7 @@ The energy detector is square-law by construction. A subthreshold PMOS pair turn
 | ibias | analog | 50 nA sunk, pin at 0.11 to 0.25 V | master bias current |
 | trim[2:0] | input | static CMOS levels | comparator threshold code |
 | iemon | analog output | sinks the energy current from a pin held at 0.3 to 0.9 V | field-strength monitor |
-| det | output | CMOS level into one standard-cell input | comparator decision |
+| det | output | CMOS level on vdda, edges under 1 us into one standard-cell input and 1 pF | comparator decision |
 | clk | logic input | 32.768 kHz | sample clock |
 | rst_n | logic input | low active | correlator reset |
 | code[7:0] | logic input | static | wake code, `code[7]` sent first |
@@ -59,8 +59,9 @@ Each figure names the run that made it. "Extracted" means that the squarer and r
 | threshold held over supply and temperature with `ibias` at 45 and 55 nA | 3.55 | | 4.58 | mV | `make records_model` | model |
 | wake latency at 10 mV, end of the last bit to `wake` | −34.8 | −4.2 | −4.2 | us | `wake_10mv` | extracted |
 | wakes at 3 mV | | 0 | 0 | | `wake_3mv` | extracted |
-| `det` rise after the field comes on, 10 mV | 64 | | 73 | us | `wake_10mv` (`det_rise_us`) | extracted |
-| `det` fall after the field goes off, 10 mV | 106 | | 133 | us | `wake_10mv` (`det_fall_us`) | extracted |
+| `det` rise after the field comes on, 10 mV | 66.0 | 71.2 | 78.4 | us | `wake_10mv` (`det_rise_us`), `signoff sim` on 02b1f9e | extracted |
+| `det` fall after the field goes off, 10 mV | 104.4 | 123.4 | 133.2 | us | `wake_10mv` (`det_fall_us`), `signoff sim` on 02b1f9e | extracted |
+| `det` 10% to 90% edge into one standard-cell input and 1 pF, slowest of the frame | 0.025 | 0.026 | 0.029 | us | `wake_10mv` (`det_edge_us`), `signoff sim` on 02b1f9e | extracted |
 | squarer law error, Iin 5 to 40 nA, Iref 10 nA | 0.64 | 0.87 | 3.41 | % | `squarer_law` | extracted |
 | energy gain spread before trim, σ/mean, 30 seeds | | 0.098 | | | `gain_spread` (tt) | extracted |
 | energy shift under 50 mV p-p 1 MHz supply ripple, 10 mV input | 0.34 | | 0.43 | % | `psr_energy` | extracted |
@@ -71,7 +72,7 @@ Each figure names the run that made it. "Extracted" means that the squarer and r
 | energy at 10 mV, steady carrier | 29.2 | 33.0 | 33.0 | nA | `model` bench (transistor front end) | extracted |
 | model against transistors, energy at 5 and 10 mV, the worse | | 6.7 | 13.7 | % | `make model_params` (tt typical, slow_cold maximum) | model and extracted |
 
-The figures of `wake_10mv`, `wake_3mv`, `squarer_law`, `gain_spread`, `psr_energy`, `stability` and `startup` are those of `signoff run signoff/rubberwake.toml` in CI on a clean clone of commit 1a89443, whose circuits are those described here. The noise figures are estimates from ngspice's .noise analysis at the zero-input operating point, so the switching of the class-B rectifier is not in them. At the threshold of about 4 mV the estimated noise over the detector's band is about 100 times smaller than the signal.
+The figures of `wake_10mv`, `wake_3mv`, `squarer_law`, `gain_spread`, `psr_energy`, `stability` and `startup` are those of `signoff run signoff/rubberwake.toml` in CI on a clean clone of commit 1a89443, whose circuits are those described here apart from the comparator's output stage. The three rows of `det` come from `signoff sim signoff/rubberwake.toml wake_10mv` at each corner on commit 02b1f9e, which has that stage, and the stage leaves the thresholds within 0.04% of their earlier values. The noise figures are estimates from ngspice's .noise analysis at the zero-input operating point, so the switching of the class-B rectifier is not in them. At the threshold of about 4 mV the estimated noise over the detector's band is about 100 times smaller than the signal.
 
 ![supply current](plot_supply_current.png)
 
