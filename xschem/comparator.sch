@@ -844,7 +844,7 @@ T {it rises again below 0.75, 0.56 and 0.98 V} 4700 932 0 0 0.2 0.2 {}
 T {MSK 1/1 and MKP 0.5/0.5: 6 nA keeper from stage 5, dropped as det rises and restored as it falls, so stage 4 snaps} 4700 950 0 0 0.2 0.2 {}
 T {and settles at a rail even while stage 3 creeps} 4700 968 0 0 0.2 0.2 {}
 T {MSP5 4/0.5: 31 nA starve of the pull-up of stage 5 alone, so its unstarved MIN5 holds det low from the first volts of the ramp} 4700 986 0 0 0.2 0.2 {}
-T {MSK and MSP5 are short and small on purpose: gate leakage of larger devices on ib_cmp lowered every threshold by 0.3% at fast_hot} 4700 1004 0 0 0.2 0.2 {}
+T {MSK and MSP5 are short and small on purpose: gate leakage of larger devices on ib_cmp lowered every threshold by 0.3% at the fast process} 4700 1004 0 0 0.2 0.2 {}
 T {MIN4, MIN5 0.5/0.13: minimum length, the lowest off-state leakage of the lv nMOS} 4700 1022 0 0 0.2 0.2 {}
 T {MDP1 0.3/2, MDN1 0.15/0.13: weak first inverter, its crowbar limited on the 0.1 us edge of stage 5} 4700 1040 0 0 0.2 0.2 {}
 T {MDP2 1/0.5, MDN2 0.5/0.13: det driver, 25 ns edges into a standard-cell input and 1 pF (tt)} 4700 1058 0 0 0.2 0.2 {}
