@@ -171,7 +171,7 @@ Each case below was found by reading the first cut's netlists, benches and runs.
      - ``gain_spread_settled``, ``psr_energy_settled``, ``psr_idle_settled``
    * - No bench showed that the self-biased bias generator starts.
      - ``benches/startup.sp`` with a kit nMOS mirror sink and a ratio judgement of every output.
-     - ``startup``, the fault ``bias_no_startup``, ``doc/records/startup.md``, ``doc/records/powerup.md`` (``det`` stays below half the rail at every corner at code 0 and at the trimmed code; its highest peak is 0.59 V at fast_hot and code 0)
+     - ``startup``, the fault ``bias_no_startup``, ``doc/records/startup.md``, ``doc/records/powerup.md`` (``det`` stays below half the rail at every corner at code 0 and at the trimmed code; behind the comparator's output stage its highest peak is 2.5 mV, at slow_cold)
    * - The wake benches replaced ``.param amplitude=10m`` and ``.param trim=3`` by exact text, so a changed default would have gone unnoticed.
      - ``bench::fill`` and ``bench::set_params`` fail when a placeholder or a ``.param`` line is missing, doubled or left over, and the wake bench takes ``NAME=VALUE`` for any ``.param`` of the frame.
      - the ``deck:`` and ``wake bench:`` cases of ``tests/run.tcl``

@@ -65,7 +65,7 @@ Stage 4 sets a weak pull-up, MIP4 (0.15/4 um, straight from vdda), against a 33 
 
 While stage 3 moves, the output stage draws no more than the starve currents. The two inverters see only the short edge of stage 5, so their crowbar current is brief, and the driver charges the load in about 25 ns. At rest nothing flows but leakage.
 
-Stage 4 trips well above mid-rail on purpose. At fast_hot and code 0 the energy comes close to the threshold during power-up, and stage 3 reached 0.59 V without a decision in the power-up record made before the output stage existed. An output stage that tripped near the nMOS threshold turned this into a pulse on `det` (`doc/failures.rst`). The price is a later rise of `det`: 3.1 us at tt and 5.0 us at fast_hot later than with the comparator of commit 31e6faf in the same frame, while the fall moves by less than 2 us (`signoff sim` of `wake_10mv` on 31e6faf at fast_hot, and its tt frame deck rerun with that comparator).
+Stage 4 trips well above mid-rail on purpose. At fast_hot and code 0 the energy comes close to the threshold during power-up, and stage 3 reached 0.59 V without a decision in the power-up record made before the output stage existed. An output stage that tripped near the nMOS threshold turned this into a pulse on `det` (`doc/failures.rst`). With stage 4 as it is, `det` peaks below 3 mV at every corner and code of the power-up record (`make powerup`, schematics). The price is a later rise of `det`: 3.1 us at tt and 5.0 us at fast_hot later than with the comparator of commit 31e6faf in the same frame, while the fall moves by less than 2 us (`signoff sim` of `wake_10mv` on 31e6faf at fast_hot, and its tt frame deck rerun with that comparator).
 
 Note that MSK and MSP5 are short and small. They hang on the gate line `ib_cmp` of the threshold units, and the gate leakage of larger pMOS there lowered every threshold by 0.3% at the fast process. The thresholds now lie within 0.04% of those in `model/params_*.txt` (the model bench's threshold decks of each corner, run by hand on commit 02b1f9e).
 
