@@ -3,6 +3,9 @@
 .include @NETLIST@
 .include @ROOT@/benches/trim_pins.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
+* Hold the truncation error tighter than the default trtol of 7: at 70 C the step collapsed
+* ("timestep too small" at ibias) at some step sizes just as the comparator began to trip
+.options trtol=1
 
 * Trim conditions: the corner's process at 1.2 V and 27 C
 .temp 27
@@ -33,7 +36,11 @@ re vdda e 10g
 * trim pins from the code
 xtrim trim2 trim1 trim0 0 trim_pins code={code}
 xcompare vdda 0 e trim2 trim1 trim0 det compare_bias comparator
-cdet det 0 5f
+
+* det into one standard-cell input on the logic rail and 1 pF of route
+vlogic logic_supply 0 {vdd}
+xload det_logic det logic_supply 0 sg13g2_buf_1
+cdet det 0 1p
 
 .control
 save v(det)
