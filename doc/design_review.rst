@@ -181,3 +181,38 @@ Each case below was found by reading the first cut's netlists, benches and runs.
    * - Every deck bench ran at 1.2 V at every corner, because its own ``.param vdd`` came after the corner's.
      - The decks take ``vdd`` from signoff alone.
      - every deck row at slow_cold and fast_hot
+
+Findings of the review of the landed design
+-------------------------------------------
+
+With every locked row met, the landed netlists and benches were read and cases that no bench ran were simulated, and the revised plan was then checked by hand. The cases that are open are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-16, DR-23, DR-24
+     - A 100 mV frame never wakes, because the servo takes the rectifier's unequal clipping as an offset. A servo held on an instantaneous level becomes positive feedback and can freeze on a DC offset, and its small copies differ by about 14%.
+     - serious
+     - Open. A first envelope hold decoded 30 to 300 mV but froze the servo at 10 mV and failed ``gain_spread`` (``doc/failures.rst``).
+     - open as ``dr16_servo_after_strong_burst`` and ``strong_field_decode``
+   * - DR-18
+     - ``det`` was the comparator's 6 nA starved stage, so 1 pF of route slowed its edges to about 100 us and held the next gate in crowbar.
+     - moderate
+     - ``det`` leaves the comparator through a regenerative stage, a stage with a starved pull-up and two inverters on vdda. Every bench loads it with one standard-cell input and 1 pF.
+     - ``det_edge`` at every corner; ``idle_current``; ``make powerup``
+   * - DR-22
+     - The tank alone rings down for 182 us from 100 mV and 238 us from 300 mV, which leaves no clean off-bit window.
+     - serious
+     - The damper (``xschem/damper.sch``) switches 52 kohm across the tank, Q about 11. An AGC on the tail was compared and rejected (``benches/damper_compare.sp``). The damper is not joined yet, because no flag drives it.
+     - ``damper_off_r_lcp``, ``damper_off_r_lcn``, ``damper_off_c_lcp``, ``damper_off_c_lcn``, ``damper_ring_down_300mv``; open as ``dr22_ring_down``
+   * - DR-17, DR-19 to DR-21, DR-25, DR-26
+     - Gain spread on fresh seeds, supply ripple in bursts, every crossing, thin margins, and records on the schematics.
+     - serious to moderate
+     - Open.
+     - ``dr17_gain_spread_fresh_seeds``, ``dr19_dr25_ripple_bursts``, ``dr20_crossing_frames``, ``dr26_records_extracted`` and the margin rows in ``signoff/pending``
