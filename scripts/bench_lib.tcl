@@ -209,6 +209,22 @@ proc bench::cosim_card {folder} {
     return $path
 }
 
+# Give the first and last bit times of a frame's first burst of field, bit 7 sent first
+proc bench::first_burst {frame} {
+    if {![regexp {^(0|[1-9][0-9]*)$} $frame] || $frame > 255} {
+        error "frame $frame is not a byte"
+    }
+    set on 0
+    while {$on < 8 && !(($frame >> (7 - $on)) & 1)} {
+        incr on
+    }
+    set off $on
+    while {$off < 8 && (($frame >> (7 - $off)) & 1)} {
+        incr off
+    }
+    return [list $on $off]
+}
+
 # Read one figure written as name = value
 proc bench::figure {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {

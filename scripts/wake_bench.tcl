@@ -23,6 +23,21 @@ if {[dict exists $overrides trim]} {
         bench::fail "trim=$code is not a code from 0 to [expr {$trim::codes - 1}]"
     }
 }
+foreach name {code frame} {
+    if {[dict exists $overrides $name]} {
+        set value [dict get $overrides $name]
+        if {![regexp {^(0|[1-9][0-9]*)$} $value] || $value > 255} {
+            bench::fail "$name=$value is not a byte from 0 to 255"
+        }
+    }
+}
+
+# Time det against the frame's first burst of field
+if {[dict exists $overrides frame]} {
+    lassign [bench::first_burst [dict get $overrides frame]] burst_on burst_off
+    dict set overrides burst_on $burst_on
+    dict set overrides burst_off $burst_off
+}
 lassign [bench::setup] header netlist
 set folder $bench::folder
 if {[catch {set cosim [bench::cosim_card $folder]} message]} {

@@ -474,6 +474,31 @@ check "deck: the wake frame takes amplitude, trim and ibias_current" {
     same "amplitude" [regexp -line {^\.param amplitude=3m$} $text] 1
     raises {bench::set_params $frame_template {ibias 55n}} "0 .param lines for ibias*"
 }
+check "deck: the wake frame takes the code, the frame and its first burst" {
+    set text [bench::set_params $frame_template {code 255 frame 127 burst_on 1 burst_off 8}]
+    same "code" [regexp -line {^\.param code=255$} $text] 1
+    same "frame" [regexp -line {^\.param frame=127$} $text] 1
+    same "burst_on" [regexp -line {^\.param burst_on=1$} $text] 1
+}
+check "wake bench: the first burst of a frame" {
+    same "0x35" [bench::first_burst 53] {2 4}
+    same "0x7F" [bench::first_burst 127] {1 8}
+    same "0xAC" [bench::first_burst 172] {0 1}
+    same "0x01" [bench::first_burst 1] {7 8}
+    same "0x00" [bench::first_burst 0] {8 8}
+    raises {bench::first_burst 256} "frame 256 is not a byte"
+    raises {bench::first_burst x} "frame x is not a byte"
+    raises {bench::first_burst 0x7F} "frame 0x7F is not a byte"
+}
+check "wake bench: refuses a code or frame that is not a byte" {
+    foreach argument {code=256 frame=-1 code=0x7F frame=x} {
+        set result [run_script [file join $root scripts wake_bench.tcl] 10 $argument]
+        refused $result latency_us
+        if {![string match "*is not a byte*" [dict get $result message]]} {
+            error "refused for another reason: [dict get $result message]"
+        }
+    }
+}
 check "wake bench: refuses a trim code out of range" {
     foreach code {8 -1 x} {
         set result [run_script [file join $root scripts wake_bench.tcl] 10 trim=$code]

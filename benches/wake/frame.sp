@@ -1,24 +1,41 @@
-* wake frame, code 0x35 at 4 kbit/s
+* wake frame at 4 kbit/s
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/rubberwake_afe.spice
 .include @ROOT@/spice/rubberwake.spice
 .include @COSIM@
 .include @ROOT@/benches/trim_pins.spice
+.include @ROOT@/benches/code_pins.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
 
 .param amplitude=10m
 .param trim=3
+.param code=53
+.param frame=53
+.param burst_on=2
+.param burst_off=4
 .param ibias_current=50n
 .param frame_start=1m
 .param bit_time=250u
 .param edge=1u
+.param tail=2m
 .csparam frame_end={frame_start + 8*bit_time}
+.csparam stop_time={frame_start + 8*bit_time + tail}
 .csparam half_supply={vdd/2}
-.csparam field_on={frame_start + 2*bit_time}
-.csparam field_off={frame_start + 4*bit_time}
+.csparam field_on={frame_start + burst_on*bit_time}
+.csparam field_off={frame_start + burst_off*bit_time}
 .csparam edge_low={0.1*vdd}
 .csparam edge_high={0.9*vdd}
+
+* bits of the frame, bit 7 sent first
+.param frame7={floor(frame/128) - 2*floor(frame/256)}
+.param frame6={floor(frame/64) - 2*floor(frame/128)}
+.param frame5={floor(frame/32) - 2*floor(frame/64)}
+.param frame4={floor(frame/16) - 2*floor(frame/32)}
+.param frame3={floor(frame/8) - 2*floor(frame/16)}
+.param frame2={floor(frame/4) - 2*floor(frame/8)}
+.param frame1={floor(frame/2) - 2*floor(frame/4)}
+.param frame0={frame - 2*floor(frame/2)}
 
 * supply and the PMIC's bias current through its source impedance
 vdd vdda 0 {vdd}
@@ -26,14 +43,17 @@ ibias ibias 0 {ibias_current}
 rbias ibias 0 100meg
 cbias ibias 0 1p
 
-* on-off keyed field, 0011 0101 with bit 7 first
+* on-off keyed field
 venvelope envelope 0 pwl(0 0
-+ {frame_start + 2*bit_time} 0 {frame_start + 2*bit_time + edge} 1
-+ {frame_start + 4*bit_time} 1 {frame_start + 4*bit_time + edge} 0
-+ {frame_start + 5*bit_time} 0 {frame_start + 5*bit_time + edge} 1
-+ {frame_start + 6*bit_time} 1 {frame_start + 6*bit_time + edge} 0
-+ {frame_start + 7*bit_time} 0 {frame_start + 7*bit_time + edge} 1
-+ {frame_start + 8*bit_time} 1 {frame_start + 8*bit_time + edge} 0)
++ {frame_start} 0 {frame_start + edge} {frame7}
++ {frame_start + bit_time} {frame7} {frame_start + bit_time + edge} {frame6}
++ {frame_start + 2*bit_time} {frame6} {frame_start + 2*bit_time + edge} {frame5}
++ {frame_start + 3*bit_time} {frame5} {frame_start + 3*bit_time + edge} {frame4}
++ {frame_start + 4*bit_time} {frame4} {frame_start + 4*bit_time + edge} {frame3}
++ {frame_start + 5*bit_time} {frame3} {frame_start + 5*bit_time + edge} {frame2}
++ {frame_start + 6*bit_time} {frame2} {frame_start + 6*bit_time + edge} {frame1}
++ {frame_start + 7*bit_time} {frame1} {frame_start + 7*bit_time + edge} {frame0}
++ {frame_start + 8*bit_time} {frame0} {frame_start + 8*bit_time + edge} 0)
 bemf lcn emf v = v(envelope) * {amplitude/20} * sin(2*pi*125e3*time)
 lcoil emf coil 2.7m
 rcoil coil lcp 106
@@ -48,14 +68,7 @@ rclear wake_clr 0 10k
 
 * trim and code pins strapped through 1 kohm
 xtrim trim2 trim1 trim0 0 trim_pins code={trim}
-rcode7 code7 0 1k
-rcode6 code6 0 1k
-rcode5 code5 vdda 1k
-rcode4 code4 vdda 1k
-rcode3 code3 0 1k
-rcode2 code2 vdda 1k
-rcode1 code1 0 1k
-rcode0 code0 vdda 1k
+xcode code7 code6 code5 code4 code3 code2 code1 code0 0 code_pins code={code}
 
 * receiver, with the PMIC's monitor pin and sequencer input as loads
 xreceiver vdda 0 lcp lcn ibias trim2 trim1 trim0 iemon det clk rst_n wake_clr
@@ -70,7 +83,7 @@ cdet det 0 1p
 
 .control
 save v(wake) v(det)
-tran 0.2u 3.3m 0 0.2u
+tran 0.2u $&stop_time 0 0.2u
 
 * Count rising edges of wake and time the first one
 let high = v(wake) gt half_supply
