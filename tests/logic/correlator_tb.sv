@@ -276,7 +276,7 @@ module correlator_tb;
                     if (i == 4) begin
                         // Span the match, so it lands while the clear is high
                         wake_clr = 1'b1;
-                        #(500_000.0);
+                        #(1_000_000.0);
                         wake_clr = 1'b0;
                     end else begin
                         pmic_clear(fall_delay);

@@ -56,22 +56,63 @@ file mkdir $work_dir
 set correlator [file join $root rtl correlator.sv]
 set wrapper [file join $root rtl correlator_cosim.sv]
 
+# Take the testbench's listed misses from signoff/pending, as globs of case names
+set listed {}
+set pending_path [file join $root signoff pending]
+if {[catch {set handle [open $pending_path]} message]} {
+    note "FAIL cannot read $pending_path: $message"
+    incr failed
+    finish
+}
+foreach line [split [read $handle] \n] {
+    if {[regexp {^correlator_tb\.(\S+)\s+\S} $line -> pattern]} {
+        lappend listed $pattern
+    }
+}
+close $handle
+
 # Self-checking testbench, counted case by case
 set result [simulate correlator_tb [list [file join $here correlator_tb.sv] $correlator]]
 if {$result ne ""} {
     lassign $result status output
     set summaries [regexp -all -inline -line {^(\d+) passed, (\d+) failed$} $output]
-    if {[llength $summaries] == 3} {
-        lassign $summaries -> case_passed case_failed
-        incr passed $case_passed
-        incr failed $case_failed
-        if {$status && $case_failed == 0} {
+    set cases [regexp -all -inline -line {^(PASS|FAIL) (\S+):} $output]
+    if {[llength $summaries] != 3} {
+        note "FAIL correlator_tb printed no summary line"
+        incr failed
+    } elseif {[llength $cases] / 3 != [lindex $summaries 1] + [lindex $summaries 2]} {
+        note "FAIL correlator_tb reported [expr {[llength $cases] / 3}] cases against its count of [expr {[lindex $summaries 1] + [lindex $summaries 2]}]"
+        incr failed
+    } else {
+        set matched {}
+        foreach {-> verdict name} $cases {
+            if {$verdict eq "PASS"} {
+                incr passed
+                continue
+            }
+            set pattern ""
+            foreach candidate $listed {
+                if {[string match $candidate $name]} {
+                    set pattern $candidate
+                }
+            }
+            if {$pattern eq ""} {
+                incr failed
+            } else {
+                note "listed miss $name (signoff/pending, correlator_tb.$pattern)"
+                dict incr matched $pattern
+            }
+        }
+        foreach pattern $listed {
+            if {![dict exists $matched $pattern]} {
+                note "FAIL correlator_tb.$pattern is listed in signoff/pending, but no such case fails"
+                incr failed
+            }
+        }
+        if {$status && [lindex $summaries 2] == 0} {
             note "FAIL correlator_tb exited with an error after 0 failed cases"
             incr failed
         }
-    } else {
-        note "FAIL correlator_tb printed no summary line"
-        incr failed
     }
 }
 

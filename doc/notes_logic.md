@@ -2,7 +2,7 @@
 
 ## Design
 
-The correlator (`rtl/correlator.sv`) samples `det` at 32.768 kHz, 8.19 samples a bit at 4 kbit/s. `det` passes through a 2-flop synchronizer into a 58-sample shift register. Bit j of the code is compared with the sample round(8.192·j) samples back (0, 8, 16, 25, 33, 41, 49 and 57), so the taps stay within one sample of the bit centres over the frame. `code[7]` is sent first, so the oldest tap is compared with `code[7]` and tap 0 with `code[0]`. A match is all taps equal to the code with a non-zero code, so code 0x00 never wakes.
+The correlator (`rtl/correlator.sv`) samples `det` at 32.768 kHz, 8.192 samples a bit at 4 kbit/s, through a 2-flop synchronizer. It measures each run of `det` in samples, cuts the run into bits, and shifts the bits into a register of `CODE_BITS` bits, newest at bit 0. `code[7]` is sent first, so a whole code in the register has `code[7]` at its top. A match is the register equal to a non-zero code, so code 0x00 never wakes.
 
 | port | direction | use |
 |---|---|---|
@@ -13,23 +13,45 @@ The correlator (`rtl/correlator.sv`) samples `det` at 32.768 kHz, 8.19 samples a
 | wake_clr | input | clear level from the PMIC, asynchronous to clk |
 | wake | output | set on a new match, held until cleared |
 
+`det` does not follow the field exactly. At 10 mV it rises 62 to 79 µs after the field comes on and falls 98 to 150 µs after it goes off, over the corners and crossings, so a high run of `det` lasts its bits plus the lag difference d (20 to 88 µs) and a low run its bits minus d. One sample a bit cannot tell seven on bits stretched by d from eight, so every run is cut into bits at boundaries that allow for d. A high run holds n bits once it reaches the first sample count past (n − ½) bits plus 44 µs, and a low run past (n − ½) bits minus 44 µs. These boundaries lie midway for d from 0 to 88 µs at bit rates within ±2%. The boundaries of one and two bits have room to sit at 10 µs instead, which keeps the frames of weak fields inside them (d is −66 µs at 5 mV, where `det` rises late and falls early).
+
+| bits | high run holds them from | low run holds them from | rise to rise spans them from |
+|---|---|---|---|
+| 1 | 5 samples | 6 samples | |
+| 2 | 13 | 12 | 13 |
+| 3 | 22 | 20 | 21 |
+| 4 | 31 | 28 | 29 |
+| 5 | 39 | 36 | 37 |
+| 6 | 47 | 44 | 46 |
+| 7 | 55 | 52 | 54 |
+| 8 | 63 | 60 | 62 |
+| 9 | 72 | | 70 |
+
+A high run's bits are credited one boundary late, so its last bit waits for the low run that follows. A strong field stretches the high run by up to a whole bit and leaves a lone off bit shorter than 6 samples. When the next rise comes within 6 samples of the fall, the pair is settled from the rise-to-rise span, in which d cancels: the high run keeps at most the span less one bit, and the low run takes the rest, one or two bits. Otherwise the held bit is released at the sixth sample of the low run, together with the low run's first bit, and the low run's further bits follow at its own boundaries. A low run shorter than 6 samples that follows no held bit counts as one bit.
+
+Decided bits wait in a queue of four and enter the register no closer than 8 samples apart, just under a bit, so a match lasts about one bit. Runs longer than nine bits saturate, so a steady `det` leaves the register at all ones or all zeros.
+
 `wake` is set on the rising edge of the match only. A set starts a hold of 64 samples, during which matches are ignored, so one frame wakes once. `wake_clr` passes through its own 2-flop synchronizer, and `wake` is held low while the synchronized clear is high, so it falls 2 to 3 clock periods after the clear rises. A clear starts no hold. A new match that arrives while the synchronized clear is still high is kept and sets `wake` when the clear falls, so a frame whose match comes after the clear always wakes again.
 
-After reset the hold counter starts at 64 samples. This also covers the time that the register needs to fill with real samples (60 samples with the synchronizer), because the cleared register would otherwise match a code that begins with zeros. A frame cut by a reset therefore does not wake, and a match counts only from 64 samples (1.95 ms) after `rst_n` rises. The reset itself is released through two flops, so every flop leaves reset on the same edge.
+Reset clears the register, and matches count only once `CODE_BITS` bits decided after reset have entered it, because the cleared register would otherwise match a code that begins with zeros. A frame cut by a reset therefore does not wake. With `det` low the register is full about 65 samples (1.97 ms) after `rst_n` rises. The reset itself is released through two flops, so every flop leaves reset on the same edge.
 
-A 16-bit code is the parameter `CODE_BITS = 16`. Its taps follow the same rule (up to 123 samples back), and its post-reset hold grows to 126 samples so that the register fills first.
+A 16-bit code is the parameter `CODE_BITS = 16`, with the same boundaries up to 17 bits. The bit-rate error of a run grows with its length, so runs of more than about eight bits do not hold ±2% over the whole lag range.
 
 ## Timing that verification needs
 
 | figure | value |
 |---|---|
-| wake after the match reaches the register | 1 clock period |
-| wake fall after `wake_clr` rises | 2 to 3 clock periods |
-| hold after a set, and after reset | 64 samples (1.95 ms) |
+| `wake` after the match reaches the register | 1 clock period |
+| bits into the register | at most one every 8 samples |
+| `wake` fall after `wake_clr` rises | 2 to 3 clock periods |
+| hold after a set | 64 samples (1.95 ms) |
+| matches after reset | once `CODE_BITS` bits decided since reset are in the register, about 65 samples (1.97 ms) with `det` low |
 
-The match comes as soon as the last bit has been sampled near its centre, so `wake` rises before the frame's last bit ends and the latency (end of the last bit to the rising edge of `wake`) is negative, about −107 to −162 µs with a clean `det` in the testbench. A limit written as a maximum latency must accept negative values.
+A bit is decided only when its run has ended or grown past the next boundary, and the last bit of a high run waits 6 samples into the low run, so `wake` rises after the frame's last bit has ended. With a `det` that follows the field exactly, the latency from the end of the last bit to the rising edge of `wake` is 264 to 302 µs in `tests/logic/correlator_tb.sv`. The receiver's own `det` adds its lags, and the 10 mV frame wakes 423 µs after its last bit at tt (`signoff sim signoff/rubberwake.toml wake_10mv --corner tt`, schematics).
 
-A nominal frame lasts 65.5 samples, just longer than the 64-sample hold. A second frame sent back to back after a clear wakes again at the nominal rate and at −2%, but at +2% (64.2 samples a frame) its match falls inside the hold at 6 of 8 clock phases (run once in a scratch testbench, not part of the test set). Frames repeated with a gap of one bit or more are not affected.
+The boundaries hold for every code: @SCAN@
+
+A nominal frame lasts 65.5 samples, just longer than the 64-sample hold. A second frame sent back to back after a clear wakes again at the nominal rate and at −2%, but at +2% (64.2 samples a frame) its match falls inside the hold at 7 of 8 clock phases (run once in a scratch testbench, not part of the test set). Frames repeated with a gap of one bit or more are not affected.
 
 ## Co-simulation in ngspice
 
@@ -68,22 +90,22 @@ The model card names the compiled file as `$ROOT/build/logic/correlator.vvp`, wh
 | `reversed_code` | 0xAC against the code 0x35 | no rise |
 | `code_zero_*` | code 0x00, with the frames 0x35, 0xAA and 0xFF and with silence | no rise |
 | `rate±2%_phase0` to `3` | bits of 250 µs/1.02 and 250 µs/0.98, four phases against `clk` | one rise within the same limit |
-| `clear_point0` to `4` | a first frame wakes, then `wake_clr` is asserted between 400 µs before and 1750 µs into a second frame, off the clock grid, and released up to 300 µs after that frame ends | `wake` falls while the clear is held, then rises exactly once |
+| `clear_point0` to `4` | a first frame wakes, then `wake_clr` is asserted between 400 µs before and 1750 µs into a second frame, off the clock grid, and released up to 700 µs after that frame ends | `wake` falls while the clear is held, then rises exactly once |
 | `reset_point0`, `1` | `rst_n` low for 2.3 clock periods at 503 µs (after two bits) and 1125 µs into a frame, then a whole frame | no rise from the cut frame, one rise from the next |
 | `wake_100mv` | one frame at 100 mV | one rise within the same limit |
 
-In `clear_point3` and `clear_point4` the second frame matches while the clear is held, so `wake` rises from the kept match after the release. In the other three the frame matches after the release. A reset after the first two bits of 0x35 leaves the cleared register standing in for the code's two leading zeros, so `reset_point0` would wake without the post-reset hold.
+In `clear_point3` and `clear_point4` the second frame matches while the clear is held, so `wake` rises from the kept match after the release. In the other three the frame matches after the release. A reset after the first two bits of 0x35 leaves the cleared register standing in for the code's two leading zeros, so `reset_point0` would wake if matches counted before the register had filled.
 
 `scripts/logic_bench.tcl` compiles the testbench, the model, the tank model and the correlator with `iverilog -g2012 -Wall`, runs `vvp` and prints the count. A warning, an early stop or a missing count fails the script.
 
 | case | result |
 |---|---|
-| `wake_10mv` | latency −49.9 µs |
-| `rate±2%_*` | latency −80.8 to −23.7 µs |
-| `wake_100mv` | latency 64.2 µs |
+| `wake_10mv` | latency 377.4 µs |
+| `rate±2%_*` | latency 354.1 to 380.7 µs |
+| `wake_100mv` | latency 247.3 µs |
 | `no_wake_3mv`, `reversed_code`, `code_zero_*` | no rise |
-| `clear_point*` | `wake` falls 63 to 87 µs after the clear and rises once, 1944 to 2373 µs into the second frame |
-| `reset_point*` | no rise from the cut frame, latency −48.2 µs for the next |
+| `clear_point*` | `wake` falls 63 to 87 µs after the clear and rises once, 2355 to 2790 µs into the second frame |
+| `reset_point*` | no rise from the cut frame, latency 379.0 µs for the next |
 
 These figures come from the model with its typical parameters (`signoff sim signoff/rubberwake.toml logic_bench --corner tt` on commit 71ff1fa, `failures = 0`, 23 cases in 34 s). The planted fault `correlator_no_reset_hold` zeroes the hold counter at reset. On a patched copy `reset_point0` fails because the cut frame wakes, and the bench prints `failures = 1`.
 
