@@ -48,7 +48,7 @@ Findings of the first review
    * - DR-7
      - Taps every 8 samples slide 41 us over a frame, so strong fields with a long ring-down were missed from about 50 mV.
      - serious
-     - Taps at round(8.192 j). The datasheet states the strongest field that decodes.
+     - Taps at round(8.192 j), since replaced by run boundaries (DR-27). The datasheet states the strongest field that decodes.
      - ``logic_bench`` (bit rates off by +-2% at several phases); ``make records_strong`` (``doc/records/strong_field.md``)
    * - DR-8
      - A clear right after ``wake`` was set again by the same frame, and code 0x00 matched silence.
@@ -211,6 +211,11 @@ With every locked row met, the landed netlists and benches were read and cases t
      - serious
      - The damper (``xschem/damper.sch``) switches 52 kohm across the tank, Q about 11. An AGC on the tail was compared and rejected (``benches/damper_compare.sp``). The damper is not joined yet, because no flag drives it.
      - ``damper_off_r_lcp``, ``damper_off_r_lcn``, ``damper_off_c_lcp``, ``damper_off_c_lcn``, ``damper_ring_down_300mv``; open as ``dr22_ring_down``
+   * - DR-27
+     - A frame one bit from the code woke (0xFF on 0x7F at 10 mV), because a run of on bits that ``det`` stretched covered one sample tap more.
+     - serious
+     - Runs of ``det`` are cut into bits at boundaries set for its lags.
+     - ``correlator_false_wakes``, ``wake_neighbour_no_wake``
    * - DR-17, DR-19 to DR-21, DR-25, DR-26
      - Gain spread on fresh seeds, supply ripple in bursts, every crossing, thin margins, and records on the schematics.
      - serious to moderate

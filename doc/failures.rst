@@ -255,6 +255,18 @@ Envelope hold below the 10 mV level
 AGC on the pair's tail
    An AGC that cut the pair's tail from 300 nA to 30 nA while ``damp`` was high did not shorten the ring-down (``benches/damper_compare.sp``, tt, pair schematic). The flag watches the very current that the AGC lowers, so ``damp`` fell 130 us after a 300 mV burst and 107 us after a 100 mV one, while the tank still rang above the threshold, and the pair's current took 236 us and 180 us to fall to the 2.85 mV level, as with no block at all. At 100 mV the reduced current also fell below the flag's fall level during the burst. Held on to the end, the AGC still needed 136 us after 300 mV, because the pair carries 77 nA peak of I1 - I2 through its capacitances at 300 mV with any tail current. A switched rppd across the tank (the damper) was built instead, and the damper of the same run took 116 us and 84 us.
 
+Correlator
+----------
+
+Wake on frames one bit from the code
+   The first correlator compared one sample a bit, at taps round(8.192 j) samples back, and tested the match at every sample. A run of n on bits lasts 8.19 n samples, so at some alignments it covered n + 1 taps, and ``det`` falls 20 to 88 us later after the field than it rises at 10 mV, which stretches every run of on bits by up to 3 samples. Code 0xFF woke on the frame 0x7F at 10 mV and tt on transistors (``wake_neighbour``, schematics), and the sweep of every code against its one-bit neighbours (``correlator_frames``) counted 21256 false wakes in 161208 frames. Wider taps did not cure it: in a scratch copy, requiring every sample within 2 of a tap to agree removed the false wakes at lags of 80/135 us but missed own frames at 62/150 us, and within 1 sample left 52 false wakes. The correlator now cuts each run of ``det`` into bits at boundaries set for its lags (``doc/notes_logic.md``).
+
+Run boundaries centred on one lag difference
+   With every boundary midway for lag differences of 0 to 88 us (44 us), the 10 mV frames decoded, but in a cycle model of the decoder (run outside the project) the 5 mV frame at tt lost its two-bit run, because its ``det`` rises 153 us and falls 88 us after the field, a difference of −66 us. Moving the one- and two-bit boundaries toward weak fields lost the model's 100 mV frame instead, whose difference is 190 us: a one-bit run there lasts as long as a two-bit run at −66 us, so no boundary holds both. The one- and two-bit boundaries now sit at 10 us, and a lone off bit shorter than 6 samples settles the high run before it from the rise-to-rise span, where the lag cancels. Both frames decode (``wake_5mv``, ``logic_bench``).
+
+A narrow clean window no longer decodes
+   The former taps decoded a ``det`` that was right only 60 us around each bit centre and inverted elsewhere. Decoding from run lengths needs ``det``'s edges instead, so the eight ``narrow_window`` cases of ``tests/logic/correlator_tb.sv`` fail. They stay in the testbench and are listed in ``signoff/pending``.
+
 Receiver model
 --------------
 

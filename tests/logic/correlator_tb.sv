@@ -63,7 +63,7 @@ module correlator_tb;
         long_rises = 0;
     endtask
 
-    // Reset off the clock grid, then wait out the post-reset hold
+    // Reset off the clock grid, then let the register fill
     task automatic restart(input realtime offset);
         det = 1'b0;
         wake_clr = 1'b0;

@@ -97,7 +97,7 @@ module model_tb;
             $fatal(1, "model_tb: %0d trim_code lines in %s, exactly 1 needed", found, PARAMETERS);
     endtask
 
-    // Reset off the clock grid with the field off, then wait out the post-reset hold
+    // Reset off the clock grid with the field off, then let the register fill
     task automatic restart(input realtime offset);
         amplitude = 0.0;
         wake_clr = 1'b0;

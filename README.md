@@ -23,7 +23,7 @@ The energy detector is square-law by construction. A Vittoz translinear loop of 
 | squarer | `xschem/squarer.sch` | translinear squarer-divider with its drive loops; drawn |
 | lp_filter | `xschem/lp_filter.sch` | cap_cmim mirror filter of about 2 pF, energy to the comparator and a copy on `iemon` |
 | comparator | `xschem/comparator.sch` | current comparator, rising threshold Iu·(8 + 2·code) and falling threshold half of it, both above an offset of 4·Iu for the filter's standing current, three current-starved stages inside the cell and a regenerative output stage that drives `det` |
-| correlator | `rtl/correlator.sv` | 2-flop synchronizers, taps at 0, 8, 16, 25, 33, 41, 49 and 57 samples, `code[7]` sent first, `wake` held until `wake_clr` |
+| correlator | `rtl/correlator.sv` | 2-flop synchronizers, each run of `det` cut into bits at boundaries set for `det`'s rise and fall lags, `code[7]` sent first, `wake` held until `wake_clr` |
 
 `spice/rubberwake_afe.spice` joins the seven cells, and `spice/rubberwake.spice` adds the standard-cell buffer on `det` and the correlator, which runs inside ngspice through `d_cosim` with Icarus (`spice/correlator_cosim.spice`).
 
@@ -102,7 +102,7 @@ Rows added since that run are below, each from `signoff sim signoff/rubberwake.t
 | damper_off_c_lcp, damper_off_c_lcn: parallel capacitance of each pin with damp low | at most 6 pF | 0.018 / 0.0048 pF | 0.018 / 0.0049 pF | 0.017 / 0.0047 pF | met |
 | damper_ring_down_300mv: tank from 300 mV to 2.85 mV with the damper on | at most 133 us | 112.4 us | 120.2 us | 104.6 us | met |
 
-The trim search reads each code's rising threshold on a 0.25 nA/ms ramp and picks code 4 at tt, 2 at slow_cold and 5 at fast_hot, with rising thresholds of 4.03, 3.89 and 4.04 mV at the trim conditions (`wake_10mv` output). The latency moves in steps of one clock period (30.5 us), because the correlator matches on the sample that lines its taps up with the bit centres. `det` rises 64 to 73 us after the field comes on and falls 106 to 133 us after it goes off (`det_rise_us`, `det_fall_us`). The fall at tt and slow_cold and the rise at fast_hot are later than the plan's 110 us and 70 us, and are listed as `det_fall_timing`. Two planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer. The third, `bias_no_startup` (no start-up device), fails `startup` at slow_cold, where the cell stays dead for the whole 2 ms (sink 0.04 nA). Without the start-up device the cell still starts through leakage at tt (412 us) and fast_hot (118 us), inside the row's limit, so only slow_cold catches it (`signoff sim` of the faulted copy at each corner). The fourth, `comparator_wide_reference` (the comparator's reference diode drawn 16 um wide instead of 8 um, so every threshold unit halves), fails `model_threshold_low` at every corner (2.89 to 2.94 mV), and the logic fault `correlator_no_reset_hold` (the hold counter cleared at reset instead of loaded) fails `logic_bench` with one failure.
+The trim search reads each code's rising threshold on a 0.25 nA/ms ramp and picks code 4 at tt, 2 at slow_cold and 5 at fast_hot, with rising thresholds of 4.03, 3.89 and 4.04 mV at the trim conditions (`wake_10mv` output). The latency moves in steps of one clock period (30.5 us), because the correlator matches on the sample that lines its taps up with the bit centres. `det` rises 64 to 73 us after the field comes on and falls 106 to 133 us after it goes off (`det_rise_us`, `det_fall_us`). The fall at tt and slow_cold and the rise at fast_hot are later than the plan's 110 us and 70 us, and are listed as `det_fall_timing`. Two planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer. The third, `bias_no_startup` (no start-up device), fails `startup` at slow_cold, where the cell stays dead for the whole 2 ms (sink 0.04 nA). Without the start-up device the cell still starts through leakage at tt (412 us) and fast_hot (118 us), inside the row's limit, so only slow_cold catches it (`signoff sim` of the faulted copy at each corner). The fourth, `comparator_wide_reference` (the comparator's reference diode drawn 16 um wide instead of 8 um, so every threshold unit halves), fails `model_threshold_low` at every corner (2.89 to 2.94 mV), and the logic fault `correlator_no_reset_hold` (the correlator's fill count loaded full at reset instead of cleared) fails `logic_bench` with one failure.
 
 The comparator now drives `det` through a regenerative stage and two inverters on vdda, with every bench loading `det` with one standard-cell input and 1 pF (`doc/notes_frontend.md`). Its own row `det_edge` takes the slowest 10% to 90% edge of `det` over the 10 mV frame, at most 1 us. It has no CI figure yet. `signoff sim signoff/rubberwake.toml wake_10mv` on commit 02b1f9e gives 0.026, 0.029 and 0.025 us at tt, slow_cold and fast_hot, with the same trim codes and thresholds within 0.01 mV of those above. `det` then rises 71.2, 66.0 and 78.4 us after the field comes on and falls 123.4, 133.2 and 104.4 us after it goes off, so the rise at tt is now also later than the plan's 70 us.
 

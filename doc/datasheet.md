@@ -80,14 +80,20 @@ The figures of `wake_10mv`, `wake_3mv`, `squarer_law`, `gain_spread`, `psr_energ
 
 ## Timing
 
-A bit lasts 250 us at 4 kbit/s and a frame 2 ms. The correlator samples `det` at 32.768 kHz, 8.19 samples a bit, and compares the taps at 0, 8, 16, 25, 33, 41, 49 and 57 samples with the code, so the taps stay within one sample of the bit centres over the frame. `wake` rises one clock after the match, and the match comes as soon as the last bit has been sampled near its centre, so the latency from the end of the last bit is usually negative. After a set, matches are ignored for 64 samples (1.95 ms), so one frame wakes once. `wake` falls 2 to 3 clock periods after `wake_clr` rises. A match that arrives while `wake_clr` is still high is kept and sets `wake` again when the clear falls.
+A bit lasts 250 us at 4 kbit/s and a frame 2 ms. The correlator samples `det` at 32.768 kHz, 8.19 samples a bit, measures each run of `det` and cuts it into bits. `det` falls 20 to 88 us later after the field than it rises at 10 mV, so a run of on bits lasts longer than its bits and a run of off bits shorter, and the boundaries between bit counts allow for that. The bits enter an 8-bit register at most once every 8 samples, and `wake` rises one clock after the register first equals the code. A bit is decided only once its run has ended or outgrown it, so `wake` rises after the frame's last bit, 0.42 ms after it for a 10 mV frame at tt. After a set, matches are ignored for 64 samples (1.95 ms), so one frame wakes once. `wake` falls 2 to 3 clock periods after `wake_clr` rises. A match that arrives while `wake_clr` is still high is kept and sets `wake` again when the clear falls. After reset, matches count once eight bits decided since the reset have entered the register, about 2 ms with no field.
 
 | event | time |
 |---|---|
+| `wake` after the last bit of a 10 mV frame, tt | 423 us (`wake_10mv`, schematics) |
+| `wake` after the last bit with a `det` that follows the field exactly | 264 to 302 us (logic testbench) |
 | `wake` after the match reaches the register | 1 clock period |
 | `wake` fall after `wake_clr` rises | 2 to 3 clock periods |
-| hold after a set and after reset | 64 samples (1.95 ms) |
+| hold after a set | 64 samples (1.95 ms) |
+| first match after reset with no field | about 65 samples (1.97 ms) |
 | tolerated bit-rate error | ±2% (logic testbench) |
+| tolerated fall lag less rise lag of `det`, every code, ±2% | −32 to +104 us (scratch sweep of the RTL in 8 us steps) |
+
+No frame one bit away from the code wakes. The correlator sweep sends every code each such frame at four clock phases, three bit rates, and `det` exact or lagging by the ends of the receiver's ranges (62 to 79 us on the rise and 98 to 150 us on the fall), and none wakes (`correlator_false_wakes`). On transistors at tt, code 0xFF does not wake on the frame 0x7F at 10 mV (`wake_neighbour_no_wake`).
 
 ## Strong fields
 

@@ -166,7 +166,6 @@ Every bench that has `det` loads it with one `sg13g2_buf_1` input and 1 pF, and 
 |---|---|---|---|
 | trim code | 4 | 2 | 5 |
 | threshold at the trim conditions (mV) | 4.03 | 3.89 | 4.03 |
-| latency (us) | −4.25 | −4.26 | −34.8 |
 | `det_rise_us` | 71.2 | 66.0 | 78.4 |
 | `det_fall_us` | 123.4 | 133.2 | 104.4 |
 | `det_edge_us` | 0.026 | 0.029 | 0.025 |

@@ -49,7 +49,7 @@ A 16-bit code is the parameter `CODE_BITS = 16`, with the same boundaries up to 
 
 A bit is decided only when its run has ended or grown past the next boundary, and the last bit of a high run waits 6 samples into the low run, so `wake` rises after the frame's last bit has ended. With a `det` that follows the field exactly, the latency from the end of the last bit to the rising edge of `wake` is 264 to 302 µs in `tests/logic/correlator_tb.sv`. The receiver's own `det` adds its lags, and the 10 mV frame wakes 423 µs after its last bit at tt (`signoff sim signoff/rubberwake.toml wake_10mv --corner tt`, schematics).
 
-The boundaries hold for every code: @SCAN@
+With the lag difference stepped by 8 µs at two clock phases and at nominal and ±2% bit rates, every own frame woke once and no one-bit neighbour woke from −32 to +104 µs, and both failed from −40 and +112 µs (run once in a scratch copy of the frame sweep, not part of the test set). The rows hold 0 to 88 µs, so the margin is 32 µs below and 16 µs above.
 
 A nominal frame lasts 65.5 samples, just longer than the 64-sample hold. A second frame sent back to back after a clear wakes again at the nominal rate and at −2%, but at +2% (64.2 samples a frame) its match falls inside the hold at 7 of 8 clock phases (run once in a scratch testbench, not part of the test set). Frames repeated with a gap of one bit or more are not affected.
 
@@ -81,7 +81,7 @@ The model card names the compiled file as `$ROOT/build/logic/correlator.vvp`, wh
 
 ## Receiver model testbench
 
-`tests/logic/model_tb.sv` drives the real-number receiver model (`model/rubberwake_model.sv`) through the tank model with the PMIC's levels: `vdda` at 1.2 V, `ibias` at 50 nA, a 32.768 kHz clock, and `trim` at the `trim_code` of `model/params_tt.txt`. The model holds the same `rtl/correlator.sv` that the flow routes. Frames carry the code 0x35 bit 7 first at 4 kbit/s, a 1 as the field on, at 10 mV peak unless the table says otherwise. Each case starts from a reset, waits out the post-reset hold, and starts its frame at its own phase against `clk`. The testbench prints `failures = N` when it finishes, and it stops with no count after 2 s of simulated time.
+`tests/logic/model_tb.sv` drives the real-number receiver model (`model/rubberwake_model.sv`) through the tank model with the PMIC's levels: `vdda` at 1.2 V, `ibias` at 50 nA, a 32.768 kHz clock, and `trim` at the `trim_code` of `model/params_tt.txt`. The model holds the same `rtl/correlator.sv` that the flow routes. Frames carry the code 0x35 bit 7 first at 4 kbit/s, a 1 as the field on, at 10 mV peak unless the table says otherwise. Each case starts from a reset, waits until the register has filled, and starts its frame at its own phase against `clk`. The testbench prints `failures = N` when it finishes, and it stops with no count after 2 s of simulated time.
 
 | case | stimulus | passes when |
 |---|---|---|
@@ -107,7 +107,11 @@ In `clear_point3` and `clear_point4` the second frame matches while the clear is
 | `clear_point*` | `wake` falls 63 to 87 µs after the clear and rises once, 2355 to 2790 µs into the second frame |
 | `reset_point*` | no rise from the cut frame, latency 379.0 µs for the next |
 
-These figures come from the model with its typical parameters (`signoff sim signoff/rubberwake.toml logic_bench --corner tt` on commit 71ff1fa, `failures = 0`, 23 cases in 34 s). The planted fault `correlator_no_reset_hold` zeroes the hold counter at reset. On a patched copy `reset_point0` fails because the cut frame wakes, and the bench prints `failures = 1`.
+These figures come from the model with its typical parameters (`signoff sim signoff/rubberwake.toml logic_bench --corner tt` on commit 7c5b16c, `failures = 0`, 23 cases in 25 s). The planted fault `correlator_no_reset_hold` loads the fill count full at reset. On a patched copy `reset_point0` fails because the cut frame wakes, and the bench prints `failures = 1`.
+
+## Frame sweep
+
+`tests/logic/frames_tb.sv` runs the correlator alone in 72 lanes, one for each of four clock phases, three bit rates (nominal and 2% fast and slow) and six `det` lags: exact, 62/98, 62/150, 79/98, 79/150 and 80/135 µs on the rise and fall, the ends of the receiver's ranges at 10 mV. Each lane sends every non-zero code its own frame and each frame one bit away from it that holds the code in no 8-bit window of idle, frame and idle, every frame after a reset and 2.5 ms of idle. An own frame must wake once, at most 2000 µs after its last bit, and a neighbour must not wake. `scripts/correlator_frames.tcl` compiles and runs it and prints `own_misses` and `false_wakes`, which the rows `correlator_own_misses` and `correlator_false_wakes` hold at 0. The sweep sends 161208 frames in about 6 minutes of one core.
 
 ## Stock flow
 
@@ -131,12 +135,12 @@ After the flow, `flow/correlator/corner_sta.tcl` loads `6_final.odb` and the flo
 | figure | value | where |
 |---|---|---|
 | `route_violations` | 0 | |
-| `setup_slack_ns` | 15256.06 | slow |
+| `setup_slack_ns` | 15256.08 | slow |
 | `hold_slack_ns` | 0.113 | fast |
-| `logic_power_uw` | 0.231 | typical Liberty |
-| `logic_current_ua` | 0.192 | typical Liberty |
+| `logic_power_uw` | 0.318 | typical Liberty |
+| `logic_current_ua` | 0.265 | typical Liberty |
 
-These figures come from `signoff sim signoff/rubberwake.toml logic_flow --corner tt` on commit 45e5d9f. They describe the routed layout with the flow's extracted parasitics. The run took 64 s. Synthesis gives 116 cells, 74 of them flip-flops. Leakage is 55 nW of the typical power, and at the slow Liberty's 125 C it grows to 258 nW. The flow's GDS is not checked with the kit's DRC deck, and no LVS is run, because the flow's `make lvs` fails as installed.
+These figures come from `signoff sim signoff/rubberwake.toml logic_flow --corner tt` on commit 7c5b16c. They describe the routed layout with the flow's extracted parasitics. The run took about 2 minutes. Synthesis gives 493 cells, 63 of them flip-flops, in 7370 µm² of the 100 µm core. Leakage is 92 nW of the typical power, and at the slow Liberty's 125 C it grows to 401 nW. The flow's GDS is not checked with the kit's DRC deck, and no LVS is run, because the flow's `make lvs` fails as installed.
 
 ## Building and running
 
@@ -146,14 +150,15 @@ These figures come from `signoff sim signoff/rubberwake.toml logic_flow --corner
 | `tclsh tests/logic/run.tcl` | compiles and runs both testbenches in `build/logic/tests`, last line `N passed, N failed` |
 | `signoff sim signoff/rubberwake.toml wake_10mv --corner tt` | runs the receiver with the correlator in `d_cosim`, prints `trim_code`, `latency_us` and `wakes` |
 | `signoff sim signoff/rubberwake.toml logic_bench --corner tt` | runs the receiver model testbench in Icarus, prints `failures` |
+| `signoff sim signoff/rubberwake.toml correlator_frames --corner tt` | sends every code its own frame and each one-bit neighbour in Icarus (`tests/logic/frames_tb.sv`), prints `own_misses` and `false_wakes` |
 | `signoff sim signoff/rubberwake.toml logic_flow --corner tt` | runs the stock flow into `build/flow`, prints `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `logic_power_uw` and `logic_current_ua` |
 | `tclsh tests/run.tcl` | includes the tests of the flow's report reading, with their cases in `tests/cases/flow_*` |
 
 In the wake benches, `det` passes through the input of `sg13g2_buf_1`, whose output feeds `correlator_digital`, as the comparator drives it in the receiver.
 
-`tests/logic/correlator_tb.sv` runs 42 cases: the code at nominal and ±2% bit rates at four clock phases, a `det` that is correct only 60 µs around each bit centre at eight phases, the reversed code, code 0xAC, code 0x00 against silence and random bits, a clear during the match, a steady match, a repeated pattern inside the hold, a clear at five points of a second frame, reset in a frame, reset while `wake` is set, six clears at random offsets to the clock, and the 16-bit code. `tests/logic/reset_tb.sv` holds every input but `rst_n` unknown during reset, then runs 400 cycles of random inputs for each of four seeds, and counts unknown values of `wake` and of the wrapper's `out`.
+`tests/logic/correlator_tb.sv` runs 42 cases: the code at nominal and ±2% bit rates at four clock phases, a `det` that is correct only 60 µs around each bit centre at eight phases (these eight fail and are listed misses in `signoff/pending`, which `tests/logic/run.tcl` reads), the reversed code, code 0xAC, code 0x00 against silence and random bits, a clear during the match, a steady match, a repeated pattern inside the hold, a clear at five points of a second frame, reset in a frame, reset while `wake` is set, six clears at random offsets to the clock, and the 16-bit code. `tests/logic/reset_tb.sv` holds every input but `rst_n` unknown during reset, then runs 400 cycles of random inputs for each of four seeds, and counts unknown values of `wake` and of the wrapper's `out`.
 
-Each of these slips in a scratch copy of the correlator made the testbench fail: no hold after a set, no hold after reset, no edge detection, no kept match during a clear, reversed taps, a hold after a clear, no check of code 0x00, a one-flop clear synchronizer, and taps every 8 samples. A correlator whose `wake` has no reset made the reset test fail.
+Each of these slips in a scratch copy of the correlator made `correlator_tb` or the model testbench fail: no hold after a set, no fill after reset, no edge detection, no kept match during a clear, a hold after a clear, no check of code 0x00, a one-flop clear synchronizer, the register shifted the wrong way, no settling from the rise-to-rise span (the model's 100 mV frame), and no spacing of the decided bits (the clear during a match). Boundaries with no allowance for the lag passed both testbenches and failed the frame sweep (13 own frames missed, 23 false wakes). A correlator whose `wake` has no reset made the reset test fail.
 
 ## Problems met
 
