@@ -225,6 +225,57 @@ proc bench::first_burst {frame} {
     return [list $on $off]
 }
 
+# Take signoff's run folder, or a folder under build for a run by hand
+proc bench::run_folder {name} {
+    variable root
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        set folder [file join $root build logic $name]
+    }
+    file mkdir $folder
+    return $folder
+}
+
+# Compile Icarus sources with top module top into image, failing on a warning, and return what vvp prints
+proc bench::icarus {top image sources {options {}}} {
+    foreach path $sources {
+        if {![file readable $path]} {
+            bench::fail "$path is missing"
+        }
+    }
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} {
+            bench::fail "$tool not found on PATH"
+        }
+    }
+    file delete -force $image
+    puts "[file rootname [file tail $::argv0]]: compiling [llength $sources] files"
+    if {[catch {exec iverilog -g2012 -Wall -s $top {*}$options -o $image {*}$sources 2>@1} message]} {
+        bench::fail "iverilog: $message"
+    }
+    if {[regexp -nocase {warning} $message]} {
+        bench::fail "iverilog printed warnings: $message"
+    }
+    puts "[file rootname [file tail $::argv0]]: running $top"
+    set status [catch {exec vvp -n $image 2>@1} output]
+    bench::write_text [file rootname $image].log $output
+    puts $output
+    if {$status} {
+        bench::fail "vvp stopped before the end: [lindex [split $output \n] end]"
+    }
+    return $output
+}
+
+# Read a count that a testbench prints exactly once as name = N
+proc bench::count {output name} {
+    set counts [regexp -all -line -inline "^$name = (\\d+)\$" $output]
+    if {[llength $counts] != 2} {
+        error "the testbench printed [expr {[llength $counts] / 2}] $name counts, exactly 1 needed"
+    }
+    return [lindex $counts 1]
+}
+
 # Read one figure written as name = value
 proc bench::figure {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {

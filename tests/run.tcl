@@ -499,6 +499,18 @@ check "wake bench: refuses a code or frame that is not a byte" {
         }
     }
 }
+check "testbench counts: one count is read, in either order of the lines" {
+    same "failures" [bench::count "PASS a\nfailures = 3\nmore" failures] 3
+    same "false_wakes" [bench::count "own_misses = 2\nfalse_wakes = 17" false_wakes] 17
+    same "own_misses" [bench::count "false_wakes = 17\nown_misses = 2" own_misses] 2
+}
+check "testbench counts: a missing, doubled or garbled count is refused" {
+    raises {bench::count "failures = 1\nfailures = 0" failures} "*printed 2 failures counts*"
+    raises {bench::count "nothing here" failures} "*printed 0 failures counts*"
+    raises {bench::count "failures = x" failures} "*printed 0 failures counts*"
+    raises {bench::count "failures = -1" failures} "*printed 0 failures counts*"
+    raises {bench::count "own_failures = 1" failures} "*printed 0 failures counts*"
+}
 check "wake bench: refuses a trim code out of range" {
     foreach code {8 -1 x} {
         set result [run_script [file join $root scripts wake_bench.tcl] 10 trim=$code]
