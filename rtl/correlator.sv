@@ -215,7 +215,9 @@ module correlator #(
         end
         for (int index = 0; index < 3; index++) begin
             if (index < int'(push_count) && int'(next_queued) < QUEUE) begin
-                next_queue[next_queued] = push_bits[index];
+                for (int position = 0; position < QUEUE; position++)
+                    if (position == int'(next_queued))
+                        next_queue[position] = push_bits[index];
                 next_queued = next_queued + 1'b1;
             end
         end

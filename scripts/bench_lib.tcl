@@ -267,6 +267,36 @@ proc bench::icarus {top image sources {options {}}} {
     return $output
 }
 
+# Build a Verilator binary of top in folder, failing on any warning, and return what it prints
+proc bench::verilator {top folder sources {options {}}} {
+    foreach path $sources {
+        if {![file readable $path]} {
+            bench::fail "$path is missing"
+        }
+    }
+    if {[auto_execok verilator] eq ""} {
+        bench::fail "verilator not found on PATH"
+    }
+    set build [file join $folder obj_dir]
+    file delete -force $build
+    puts "[file rootname [file tail $::argv0]]: verilating [llength $sources] files"
+    if {[catch {exec verilator --binary --timing -j 1 --top-module $top -Mdir $build -o $top \
+            {*}$options {*}$sources 2>@1} message]} {
+        bench::fail "verilator: $message"
+    }
+    if {[regexp {%Warning} $message]} {
+        bench::fail "verilator printed warnings: $message"
+    }
+    puts "[file rootname [file tail $::argv0]]: running $top"
+    set status [catch {exec [file join $build $top] 2>@1} output]
+    bench::write_text [file join $folder $top.log] $output
+    puts $output
+    if {$status} {
+        bench::fail "$top stopped before the end: [lindex [split $output \n] end]"
+    }
+    return $output
+}
+
 # Read a count that a testbench prints exactly once as name = N
 proc bench::count {output name} {
     set counts [regexp -all -line -inline "^$name = (\\d+)\$" $output]

@@ -1,14 +1,15 @@
 #!/usr/bin/env tclsh
-# Correlator frame sweep in Icarus
+# Correlator frame sweep in Verilator
 
 source [file join [file dirname [info script]] bench_lib.tcl]
 set root $bench::root
 set folder [bench::run_folder frames]
 
-# Run the sweep, keeping its log beside the image
+# Run the sweep, keeping its log beside the binary
+# The sweep's delays are computed as it runs, which Verilator notes as possibly zero; they never are.
 set sources [list [file join $root tests logic frames_tb.sv] [file join $root rtl correlator.sv]]
 set started [clock seconds]
-set output [bench::icarus frames_tb [file join $folder frames_tb.vvp] $sources]
+set output [bench::verilator frames_tb $folder $sources -Wno-ZERODLY]
 
 # Take each count, which the sweep prints once as it finishes
 if {[catch {

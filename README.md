@@ -110,7 +110,7 @@ The comparator now drives `det` through a regenerative stage and two inverters o
 
 ## Tools
 
-The project needs the machine image's EDA tools: ngspice 45 with the Icarus bridge, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`, for the layout pictures only), Icarus Verilog, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME` (platform ihp-sg13g2, for the correlator), Tcl, make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `make datasheet_plots` draws the datasheet's curves with gnuplot, and installs Debian's `gnuplot-nox` when gnuplot is missing. `signoff run` prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so CI lets it land, but nothing is signed off while a row stands there.
+The project needs the machine image's EDA tools: ngspice 45 with the Icarus bridge, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`, for the layout pictures only), Icarus Verilog, Verilator (for the correlator's frame sweep), Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME` (platform ihp-sg13g2, for the correlator), Tcl, make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `make datasheet_plots` draws the datasheet's curves with gnuplot, and installs Debian's `gnuplot-nox` when gnuplot is missing. `signoff run` prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so CI lets it land, but nothing is signed off while a row stands there.
 
 ## Getting started
 

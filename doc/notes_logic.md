@@ -49,7 +49,7 @@ A 16-bit code is the parameter `CODE_BITS = 16`, with the same boundaries up to 
 
 A bit is decided only when its run has ended or grown past the next boundary, and the last bit of a high run waits 6 samples into the low run, so `wake` rises after the frame's last bit has ended. With a `det` that follows the field exactly, the latency from the end of the last bit to the rising edge of `wake` is 264 to 302 µs in `tests/logic/correlator_tb.sv`. The receiver's own `det` adds its lags, and the 10 mV frame wakes 423 µs after its last bit at tt (`signoff sim signoff/rubberwake.toml wake_10mv --corner tt`, schematics).
 
-With the lag difference stepped by 8 µs at two clock phases and at nominal and ±2% bit rates, every own frame woke once and no one-bit neighbour woke from −32 to +104 µs, and both failed from −40 and +112 µs (run once in a scratch copy of the frame sweep, not part of the test set). The rows hold 0 to 88 µs, so the margin is 32 µs below and 16 µs above.
+With the lag difference stepped by 8 µs at two clock phases and at nominal and ±2% bit rates, every own frame woke once and no one-bit neighbour woke from −32 to +104 µs, and both failed from −40 and +112 µs (run once in a scratch copy of the frame sweep, not part of the test set). The rows hold 0 to 88 µs, so the margin is 32 µs below and 16 µs above. Near the threshold `det` rises late and falls early, and the lag difference drops below −32 µs. The model then decodes no 4 mV frame at any corner and every 4.5 mV frame (`make records_model`, `doc/records/wake_amplitude.md`). The receiver's 5 mV frame at tt, at −66 µs, decodes because 0x35 has runs of one and two bits only, whose boundaries sit lower (`wake_5mv`).
 
 A nominal frame lasts 65.5 samples, just longer than the 64-sample hold. A second frame sent back to back after a clear wakes again at the nominal rate and at −2%, but at +2% (64.2 samples a frame) its match falls inside the hold at 7 of 8 clock phases (run once in a scratch testbench, not part of the test set). Frames repeated with a gap of one bit or more are not affected.
 
@@ -111,7 +111,7 @@ These figures come from the model with its typical parameters (`signoff sim sign
 
 ## Frame sweep
 
-`tests/logic/frames_tb.sv` runs the correlator alone in 72 lanes, one for each of four clock phases, three bit rates (nominal and 2% fast and slow) and six `det` lags: exact, 62/98, 62/150, 79/98, 79/150 and 80/135 µs on the rise and fall, the ends of the receiver's ranges at 10 mV. Each lane sends every non-zero code its own frame and each frame one bit away from it that holds the code in no 8-bit window of idle, frame and idle, every frame after a reset and 2.5 ms of idle. An own frame must wake once, at most 2000 µs after its last bit, and a neighbour must not wake. `scripts/correlator_frames.tcl` compiles and runs it and prints `own_misses` and `false_wakes`, which the rows `correlator_own_misses` and `correlator_false_wakes` hold at 0. The sweep sends 161208 frames in about 6 minutes of one core.
+`tests/logic/frames_tb.sv` runs the correlator alone in 72 lanes, one for each of four clock phases, three bit rates (nominal and 2% fast and slow) and six `det` lags: exact, 62/98, 62/150, 79/98, 79/150 and 80/135 µs on the rise and fall, the ends of the receiver's ranges at 10 mV. Each lane sends every non-zero code its own frame and each frame one bit away from it that holds the code in no 8-bit window of idle, frame and idle, every frame after a reset and 2.5 ms of idle. An own frame must wake once, at most 2000 µs after its last bit, and a neighbour must not wake. `scripts/correlator_frames.tcl` builds it with Verilator (`--binary --timing`), fails on any warning but the one that notes the sweep's computed delays, runs it and prints `own_misses` and `false_wakes`, which the rows `correlator_own_misses` and `correlator_false_wakes` hold at 0. The sweep sends 161208 frames, and the build and the run take about 45 s of one core. The planted fault `correlator_lag_blind` sets both lag allowances to zero, and the sweep then counts 13 missed own frames and 23 false wakes.
 
 ## Stock flow
 
@@ -150,7 +150,7 @@ These figures come from `signoff sim signoff/rubberwake.toml logic_flow --corner
 | `tclsh tests/logic/run.tcl` | compiles and runs both testbenches in `build/logic/tests`, last line `N passed, N failed` |
 | `signoff sim signoff/rubberwake.toml wake_10mv --corner tt` | runs the receiver with the correlator in `d_cosim`, prints `trim_code`, `latency_us` and `wakes` |
 | `signoff sim signoff/rubberwake.toml logic_bench --corner tt` | runs the receiver model testbench in Icarus, prints `failures` |
-| `signoff sim signoff/rubberwake.toml correlator_frames --corner tt` | sends every code its own frame and each one-bit neighbour in Icarus (`tests/logic/frames_tb.sv`), prints `own_misses` and `false_wakes` |
+| `signoff sim signoff/rubberwake.toml correlator_frames --corner tt` | sends every code its own frame and each one-bit neighbour in Verilator (`tests/logic/frames_tb.sv`), prints `own_misses` and `false_wakes` |
 | `signoff sim signoff/rubberwake.toml logic_flow --corner tt` | runs the stock flow into `build/flow`, prints `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `logic_power_uw` and `logic_current_ua` |
 | `tclsh tests/run.tcl` | includes the tests of the flow's report reading, with their cases in `tests/cases/flow_*` |
 
@@ -158,7 +158,7 @@ In the wake benches, `det` passes through the input of `sg13g2_buf_1`, whose out
 
 `tests/logic/correlator_tb.sv` runs 42 cases: the code at nominal and ±2% bit rates at four clock phases, a `det` that is correct only 60 µs around each bit centre at eight phases (these eight fail and are listed misses in `signoff/pending`, which `tests/logic/run.tcl` reads), the reversed code, code 0xAC, code 0x00 against silence and random bits, a clear during the match, a steady match, a repeated pattern inside the hold, a clear at five points of a second frame, reset in a frame, reset while `wake` is set, six clears at random offsets to the clock, and the 16-bit code. `tests/logic/reset_tb.sv` holds every input but `rst_n` unknown during reset, then runs 400 cycles of random inputs for each of four seeds, and counts unknown values of `wake` and of the wrapper's `out`.
 
-Each of these slips in a scratch copy of the correlator made `correlator_tb` or the model testbench fail: no hold after a set, no fill after reset, no edge detection, no kept match during a clear, a hold after a clear, no check of code 0x00, a one-flop clear synchronizer, the register shifted the wrong way, no settling from the rise-to-rise span (the model's 100 mV frame), and no spacing of the decided bits (the clear during a match). Boundaries with no allowance for the lag passed both testbenches and failed the frame sweep (13 own frames missed, 23 false wakes). A correlator whose `wake` has no reset made the reset test fail.
+Each of these slips in a scratch copy of the correlator made `correlator_tb` or the model testbench fail: no hold after a set, no fill after reset, no edge detection, no kept match during a clear, a hold after a clear, no check of code 0x00, a one-flop clear synchronizer, the register shifted the wrong way, no settling from the rise-to-rise span (the model's 100 mV frame), and no spacing of the decided bits (the clear during a match). Boundaries with no allowance for the lag passed both testbenches and failed the frame sweep, which is the planted fault `correlator_lag_blind`. A correlator whose `wake` has no reset made the reset test fail.
 
 ## Problems met
 
