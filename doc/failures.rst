@@ -247,7 +247,7 @@ Strong fields
 -------------
 
 Frames above 30 mV do not decode
-   The 50 mV and 100 mV frames fail at every corner and the 30 mV frame at slow_cold (``make records_strong``, schematics). The rectifier's two halves clip at different currents, and the offset servo takes the unequal clipping as an offset and holds it after the field. In a copy of the tt frames with the servo node saved (outside the project), that node moved by 260 mV at 100 mV against 8 mV at 20 mV, and the energy stayed at 28 to 42 nA through the off bits against about 1.3 nA at rest, so ``det`` never fell. At 30 mV at slow_cold ``det`` falls 251 us after the field, longer than one 250 us off bit. The fix, an envelope-held servo with equal bounds on both halves and a damper or AGC for the tank's ring-down, is not built, and the item stands in ``signoff/pending`` as ``strong_field_decode``.
+   The 50 mV and 100 mV frames fail at every corner, and with the former correlator the 30 mV frame failed at slow_cold too (``make records_strong``, schematics). The rectifier's two halves clip at different currents, and the offset servo takes the unequal clipping as an offset and holds it after the field. In a copy of the tt frames with the servo node saved (outside the project), that node moved by 260 mV at 100 mV against 8 mV at 20 mV, and the energy stayed at 28 to 42 nA through the off bits against about 1.3 nA at rest, so ``det`` never fell. At 30 mV at slow_cold ``det`` falls 251 us after the field, longer than one 250 us off bit. The run-length correlator decodes that frame, because it settles a lone off bit that short from the rise-to-rise span. The fix, an envelope-held servo with equal bounds on both halves and a damper or AGC for the tank's ring-down, is not built, and the item stands in ``signoff/pending`` as ``strong_field_decode``.
 
 Envelope hold below the 10 mV level
    A rectifier with both halves bounded near 64 nA (a limiter on the sunk half, set by a replica of one MDN unit) and an offset servo held while both halves peak above about 10 nA decoded the 30, 50, 100 and 300 mV frames at every corner (``make records_strong``, schematics) with ``damp`` driving the damper. The same design failed three locked rows in a clean-clone run of ``.ci/run``: ``gain_spread`` 0.132 against 0.10, ``model_agreement`` 11.5% against 10%, and ``rectifier_idle`` 4.4 nA at tt, 0 C, 1.08 V against 1 nA. The gain-spread and model benches apply the carrier from the start of the run, so with the hold level below the 30 nA of a 10 mV carrier the servo froze before it had nulled each die's offset, whose square then added to the energy. The held offset after a steady 300 mV carrier was also 0.36 mV against 0.3 mV at tt. The design was not kept. The hold level must sit above the 10 mV carrier's peaks at every corner and below the bounds, and the hold must not engage before the servo has settled at power-up.

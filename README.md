@@ -148,7 +148,7 @@ The bias current `ibias` must be 50 nA within ±10% over 0 to 70 C. A 10% error 
 
 - The specification asks for a script of the project's own that measures two of the kit's rules (LU.b and the wide-metal spacing). It is waived, because the kit's KLayout DRC deck that `signoff` runs on the two drawn cells checks both: its logs of the core configuration show the rules LU.b, M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR executed, and both cells pass.
 - Noise is an estimate from `.noise` at the zero-input operating point. The switching of the class-B rectifier is not in it.
-- The strong-field frames decode up to 20 mV at every corner and fail from 30 mV at slow_cold and from 50 mV at tt and fast_hot, against the 10 to 300 mV of the plan. This is listed in `signoff/pending` as `strong_field_decode`.
+- The strong-field frames decode up to 30 mV at every corner and fail from 50 mV, against the 10 to 300 mV of the plan. This is listed in `signoff/pending` as `strong_field_decode`.
 - The transistor records other than those made through `signoff sim` use the schematics of every cell, while the CI rows simulate the drawn squarer and `rect_mirror` from their extracted layouts.
 - The correlator's routed layout is not checked with the kit's DRC deck or by LVS, because the stock flow's `make lvs` fails as installed. The flow's own route check and `logic_route` stand for the routing.
 - `signoff` notes that `gain_spread`, `psr_idle`, `psr_energy` and `idle_current` reach their operating point only through ngspice's transient fallback. The first three print the energy's drift before their window, held by the rows above; `idle_current` averages over 1.5 to 2 ms and prints no drift.

@@ -51,7 +51,7 @@ Each figure names the run that made it. "Extracted" means that the squarer and r
 | parameter | min | typ | max | unit | run | source |
 |---|---|---|---|---|---|---|
 | supply current, zero input, 1.08 to 1.32 V and 0 to 70 C (tt process) | 0.760 | 0.767 | 0.788 | uA | `make supply_current` | extracted |
-| correlator supply current at 32.768 kHz | | 0.19 | | uA | `logic_flow` (routed, typical Liberty, 0.1 toggles per cycle) | routed layout |
+| correlator supply current at 32.768 kHz | | 0.28 | | uA | `logic_flow` (routed, typical Liberty, 0.1 toggles per cycle) | routed layout |
 | threshold after trim, 1.2 V and 27 C | 3.89 | 4.03 | 4.04 | mV | `wake_10mv`, trim search | extracted |
 | threshold held over 1.08 to 1.32 V and 0 to 70 C | 3.64 | | 4.47 | mV | `model` bench at each corner | model |
 | threshold temperature coefficient, tt, 1.2 V | | +6.6 | | uV/C | `make records_model` | model |
@@ -93,11 +93,13 @@ A bit lasts 250 us at 4 kbit/s and a frame 2 ms. The correlator samples `det` at
 | tolerated bit-rate error | ±2% (logic testbench) |
 | tolerated fall lag less rise lag of `det`, every code, ±2% | −32 to +104 us (scratch sweep of the RTL in 8 us steps) |
 
+Within about 1 mV of the threshold `det` rises late and falls early, and a frame may not decode. The model wakes on no 4 mV frame and on every 4.5 mV frame (`doc/records/wake_amplitude.md`), and the receiver wakes on the 5 mV frame at tt (`wake_5mv`).
+
 No frame one bit away from the code wakes. The correlator sweep sends every code each such frame at four clock phases, three bit rates, and `det` exact or lagging by the ends of the receiver's ranges (62 to 79 us on the rise and 98 to 150 us on the fall), and none wakes (`correlator_false_wakes`). On transistors at tt, code 0xFF does not wake on the frame 0x7F at 10 mV (`wake_neighbour_no_wake`).
 
 ## Strong fields
 
-The strongest field that decodes at every corner is 20 mV peak. The 30 mV frame decodes at tt and fast_hot but not at slow_cold, and the 50 mV and 100 mV frames decode at no corner (`make records_strong`, schematics of every cell, `doc/records/strong_field.md`). In those frames the rectifier's two halves clip at different currents, and the offset servo holds the difference as an offset after the field, so `det` stays high through the off bits. Do not rely on a wake while the field at the tank exceeds 20 mV peak. No strong frame raised a false wake in these runs, but a strong field can hide the frames that follow it until the servo recovers. The model does not show this limit.
+The strongest field that decodes at every corner is 30 mV peak, and the 50 mV and 100 mV frames decode at no corner (`make records_strong`, schematics of every cell, `doc/records/strong_field.md`). In those frames the rectifier's two halves clip at different currents, and the offset servo holds the difference as an offset after the field, so `det` stays high through the off bits. Do not rely on a wake while the field at the tank exceeds 30 mV peak. No strong frame raised a false wake in these runs, but a strong field can hide the frames that follow it until the servo recovers. The model does not show this limit.
 
 ## Real-number model
 

@@ -137,10 +137,10 @@ After the flow, `flow/correlator/corner_sta.tcl` loads `6_final.odb` and the flo
 | `route_violations` | 0 | |
 | `setup_slack_ns` | 15256.08 | slow |
 | `hold_slack_ns` | 0.113 | fast |
-| `logic_power_uw` | 0.318 | typical Liberty |
-| `logic_current_ua` | 0.265 | typical Liberty |
+| `logic_power_uw` | 0.336 | typical Liberty |
+| `logic_current_ua` | 0.280 | typical Liberty |
 
-These figures come from `signoff sim signoff/rubberwake.toml logic_flow --corner tt` on commit 7c5b16c. They describe the routed layout with the flow's extracted parasitics. The run took about 2 minutes. Synthesis gives 493 cells, 63 of them flip-flops, in 7370 µm² of the 100 µm core. Leakage is 92 nW of the typical power, and at the slow Liberty's 125 C it grows to 401 nW. The flow's GDS is not checked with the kit's DRC deck, and no LVS is run, because the flow's `make lvs` fails as installed.
+These figures come from `signoff sim signoff/rubberwake.toml logic_flow --corner tt` on commit d1d31ec. They describe the routed layout with the flow's extracted parasitics. The run took 183 s. Synthesis gives 481 cells, 63 of them flip-flops, in 7520 µm² of the 100 µm core. Leakage is 92 nW of the typical power, and at the slow Liberty's 125 C it grows to 407 nW. The flow's GDS is not checked with the kit's DRC deck, and no LVS is run, because the flow's `make lvs` fails as installed.
 
 ## Building and running
 

@@ -2,7 +2,7 @@
 
 The input amplitude in mV at which `det` first rises, with the trim code chosen at the corner's process, 1.2 V and 27 C and then held. The design window is 3.5 to 4.8 mV at 50 nA of bias.
 
-Made by `make records_model` on 2026-12-25 02:21 UTC with the real-number model and the committed parameter files in `model/`.
+Made by `make records_model` on 2026-12-25 20:27 UTC with the real-number model and the committed parameter files in `model/`.
 
 | corner | code | ibias_na | temp_c | 1.08_v | 1.2_v | 1.32_v |
 |---|---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 The input amplitude at which `det` first rises on a slow ramp, for each trim code at the corner's process, 1.2 V, 27 C and 50 nA of bias.
 
-Made by `make records_model` on 2026-12-25 02:19 UTC with the real-number model and the committed parameter files in `model/`.
+Made by `make records_model` on 2026-12-25 20:25 UTC with the real-number model and the committed parameter files in `model/`.
 
 | code | tt_mv | slow_cold_mv | fast_hot_mv |
 |---|---|---|---|
