@@ -86,7 +86,7 @@ A damper on the tank was chosen over an AGC on the pair's tail. `benches/damper_
 | 100 mV | AGC on the flag | 99.8 | 164 | 180 | 180 | 107, and it also fell during the burst |
 | 100 mV | AGC held on | 99.8 | 35 | 180 | 80 | |
 
-The AGC lowers the very current that the flag watches. On the flag it lets `damp` fall 130 us (300 mV) and 107 us (100 mV) after the field, while the tank still rings above the threshold, and the full gain that returns brings the ring-down back to 236 and 180 us, as with nothing. At 100 mV the reduced current already falls below the flag's fall level during the burst, so the AGC would switch on and off while the field lasts. Held on, it still needs 136 us after 300 mV, because the pair's own gate capacitance carries 77 nA peak of \|I1 - I2\| at 300 mV whatever the tail current, and 136 us is more than the 133 us that a 250 us off bit leaves after the 45 us of the filter and comparator and the 72 us window of the correlator. The damper acts on the tank itself. The damped tank still drives the pair far above the flag's levels (298 and 156 nA), so `damp` holds through the burst, and both fields fall below the threshold within 116 us. Its switch also acts across 600 pF, so the charge of its edges moves the tank by a few microvolts (see the results below).
+The AGC lowers the very current that the flag watches. On the flag it lets `damp` fall 130 us (300 mV) and 107 us (100 mV) after the field, while the tank still rings above the threshold, and the full gain that returns brings the ring-down back to 236 and 180 us, as with nothing. At 100 mV the reduced current already falls below the flag's fall level during the burst, so the AGC would switch on and off while the field lasts. Held on, it still needs 136 us after 300 mV, because the pair's own gate capacitance carries 77 nA peak of \|I1 - I2\| at 300 mV whatever the tail current, and 136 us is more than the 133 us that a 250 us off bit leaves after the 45 us of the filter and comparator and the 72 us window of the former correlator. The present correlator needs the fall lag of `det` less its rise lag within −32 to +104 us for every code instead (`doc/notes_logic.md`), and that budget has not been worked through the damper. The damper acts on the tank itself. The damped tank still drives the pair far above the flag's levels (298 and 156 nA), so `damp` holds through the burst, and both fields fall below the threshold within 116 us. Its switch also acts across 600 pF, so the charge of its edges moves the tank by a few microvolts (see the results below).
 
 ### Design
 
