@@ -56,20 +56,20 @@ The squarer and `rect_mirror` are drawn by one Magic script, `scripts/layout_cor
 
 ## Results
 
-Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit 2e474bb on 2026-12-25 (SIGNOFF OPEN on `rubberwake`, SIGNOFF PASS on `rubberwake_core`). The squarer and `rect_mirror` are simulated from their extracted layouts, and every other cell from its schematic with junction areas and estimated wire loads. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
+Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of commit 5ca1dfc on 2026-12-25 (SIGNOFF OPEN on `rubberwake`, SIGNOFF PASS on `rubberwake_core`). The squarer and `rect_mirror` are simulated from their extracted layouts, and every other cell from its schematic with junction areas and estimated wire loads. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| wake_typical: 10 mV frame latency, end of last bit to `wake` | at most 2000 us | −4.2 us | | | met |
-| wake_10mv: the same at every corner | at most 2000 us | −4.2 us | −4.3 us | −34.8 us | met |
+| wake_typical: 10 mV frame latency, end of last bit to `wake` | at most 2000 us | 423.0 us | | | met |
+| wake_10mv: the same at every corner | at most 2000 us | 423.0 us | 423.0 us | 392.5 us | met |
 | no_wake_3mv: wakes at 3 mV | 0 | 0 | 0 | 0 | met |
-| wake_5mv (stretch, extracted core) | at most 2000 us | −4.3 us | | | met, gates nothing |
+| wake_5mv (stretch, extracted core) | at most 2000 us | 392.5 us | | | met, gates nothing |
 | squarer_law (models configuration) | at most 5 % | 0.87 % | 3.41 % | 0.69 % | met |
 | squarer_law (core configuration, through the mirrors) | at most 5 % | 0.87 % | 3.36 % | 0.64 % | met |
 | gain_spread: sigma/mean of the 10 mV energy, 30 samples | at most 0.10 | 0.098 | | | met |
 | psr_no_toggle: det edges over 0.5 ms of supply ripple | 0 | 0 | 0 | 0 | met |
-| psr_energy: energy shift under supply ripple | at most 10 % | 0.34 % | 0.38 % | 0.43 % | met |
-| idle_current: vdda current at zero input | at most 1.2 uA | 0.767 uA | | | met |
+| psr_energy: energy shift under supply ripple | at most 10 % | 0.18 % | 0.26 % | 0.40 % | met |
+| idle_current: vdda current at zero input | at most 1.2 uA | 0.766 uA | | | met |
 | stability: worst phase margin | at least 45 deg | 48.4 deg | 49.0 deg | 47.9 deg | met |
 | startup: settling after a 10 us ramp, kit nMOS sink | at most 1000 us | 114 us | 109 us | 105 us | met |
 | model_agreement: model against transistors, energy at 5 and 10 mV, the worse | at most 10 % | 6.70 % | | | met |
@@ -79,32 +79,30 @@ Every figure below comes from `signoff run` inside `.ci/run` on a clean clone of
 | logic_setup: worst setup slack over the flow's slow and fast corners, 5% derate | at least 0 ns | 15256 ns | | | met |
 | logic_hold: worst hold slack, the same | at least 0 ns | 0.113 ns | | | met |
 
-The project's own rows are below. The rectifier rows run `benches/rectifier_dr4.sp` at each corner at 0 and 70 C and at 1.08 and 1.32 V, and the figure is the worst of the four. The model's threshold rows come from the `model` bench, which fits the model at each corner's process and holds the trimmed code over supply and temperature.
+The project's own rows are below. The rectifier rows run `benches/rectifier_dr4.sp` at each corner at 0 and 70 C and at 1.08 and 1.32 V, and the figure is the worst of the four. The model's threshold rows come from the `model` bench, which fits the model at each corner's process and holds the trimmed code over supply and temperature. The damper rows come from `benches/damper.sp` on the damper cell alone, which is not yet joined to the front end. The correlator rows come from the frame sweep (`tests/logic/frames_tb.sv`, RTL in Verilator).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | rectifier_idle: output at zero input | at most 1 nA | 0.23 nA | 0.094 nA | 0.77 nA | met |
 | rectifier_ms_4mv: delivered mean square against the ideal | 0.8 to 1.25 | 0.75 | 0.69 | 0.74 | unmet at 1.08 V, pending |
 | rectifier_ms_10mv: the same at 10 mV | 0.8 to 1.25 | 0.78 | 0.75 | 0.75 | unmet at 1.08 V, pending |
-| gain_spread_settled: energy drift before the window, every sample | at most 1 % | 0.021 % | | | met |
-| psr_energy_settled: energy drift before the window | at most 1 % | 0.22 % | 0.21 % | 0.24 % | met |
-| psr_idle_settled: zero-input energy drift before the ripple | at most 0.1 nA | 0.00002 nA | 0.0006 nA | 0.000003 nA | met |
-| psr_idle_det_low: det before the ripple at code 0 | at most 0.12 V | 0.0008 V | 0.0001 V | 0.006 V | met |
+| gain_spread_settled: energy drift before the window, every sample | at most 1 % | 0.023 % | | | met |
+| psr_energy_settled: energy drift before the window | at most 1 % | 0.22 % | 0.22 % | 0.17 % | met |
+| psr_idle_settled: zero-input energy drift before the ripple | at most 0.1 nA | 0.00003 nA | 0.0005 nA | 0 nA | met |
+| psr_idle_det_low: det before the ripple at code 0 | at most 0.12 V | 4e-8 V | 7e-9 V | 4e-7 V | met |
 | model_threshold_low: the model's threshold, trimmed at 1.2 V and 27 C, lowest over 1.08 to 1.32 V and 0 to 70 C | at least 3.5 mV | 3.70 mV | 3.64 mV | 3.64 mV | met |
 | model_threshold_high: the same, highest | at most 4.8 mV | 4.34 mV | 4.19 mV | 4.47 mV | met |
-
-Rows added since that run are below, each from `signoff sim signoff/rubberwake.toml BENCH --corner CORNER` on the commit named. `det_edge` comes from the wake frame with the comparator's output stage (commit 02b1f9e, extracted core). The damper rows come from `benches/damper.sp` on the damper cell alone (commit 2ff6614, schematic). The damper is not yet joined to the front end.
-
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| det_edge: slowest 10% to 90% edge of det into one standard-cell input and 1 pF | at most 1 us | 0.026 us | 0.029 us | 0.025 us | met |
+| det_edge: slowest 10% to 90% edge of det into one standard-cell input and 1 pF | at most 1 us | 0.025 us | 0.029 us | 0.025 us | met |
 | damper_off_r_lcp, damper_off_r_lcn: parallel resistance of each pin with damp low | at least 0.85 Mohm | 84500 / 272000 Mohm | 99500 / 871000 Mohm | 5370 / 5600 Mohm | met |
 | damper_off_c_lcp, damper_off_c_lcn: parallel capacitance of each pin with damp low | at most 6 pF | 0.018 / 0.0048 pF | 0.018 / 0.0049 pF | 0.017 / 0.0047 pF | met |
 | damper_ring_down_300mv: tank from 300 mV to 2.85 mV with the damper on | at most 133 us | 112.4 us | 120.2 us | 104.6 us | met |
+| wake_neighbour_no_wake: code 0xFF, frame 0x7F one bit away, 10 mV | 0 wakes | 0 | | | met |
+| correlator_false_wakes: one-bit neighbours of every code that wake, 4 phases, 3 bit rates, 6 det lags | 0 | 0 | | | met |
+| correlator_own_misses: own frames of the same sweep that do not wake once | 0 | 0 | | | met |
 
-The trim search reads each code's rising threshold on a 0.25 nA/ms ramp and picks code 4 at tt, 2 at slow_cold and 5 at fast_hot, with rising thresholds of 4.03, 3.89 and 4.04 mV at the trim conditions (`wake_10mv` output). The latency moves in steps of one clock period (30.5 us), because the correlator matches on the sample that lines its taps up with the bit centres. `det` rises 64 to 73 us after the field comes on and falls 106 to 133 us after it goes off (`det_rise_us`, `det_fall_us`). The fall at tt and slow_cold and the rise at fast_hot are later than the plan's 110 us and 70 us, and are listed as `det_fall_timing`. Two planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer. The third, `bias_no_startup` (no start-up device), fails `startup` at slow_cold, where the cell stays dead for the whole 2 ms (sink 0.04 nA). Without the start-up device the cell still starts through leakage at tt (412 us) and fast_hot (118 us), inside the row's limit, so only slow_cold catches it (`signoff sim` of the faulted copy at each corner). The fourth, `comparator_wide_reference` (the comparator's reference diode drawn 16 um wide instead of 8 um, so every threshold unit halves), fails `model_threshold_low` at every corner (2.89 to 2.94 mV), and the logic fault `correlator_no_reset_hold` (the correlator's fill count loaded full at reset instead of cleared) fails `logic_bench` with one failure.
+The trim search reads each code's rising threshold on a 0.25 nA/ms ramp and picks code 4 at tt, 2 at slow_cold and 5 at fast_hot, with rising thresholds of 4.03, 3.89 and 4.03 mV at the trim conditions (`wake_10mv` output). The correlator decides the last bit of the code 0x35 six samples after `det` falls, so `wake` rises about 0.4 ms after the last bit, in steps of one clock period (30.5 us). `det` rises 66 to 78 us after the field comes on and falls 104 to 133 us after it goes off (`det_rise_us`, `det_fall_us`), which is later than the plan's 70 us and 110 us at some corners and is listed as `det_fall_timing`. Two planted faults are caught: `squarer_uncrossed_gates` (M3's gate on the wrong side of the loop) fails `squarer_law`, and `core_dummy_on_signal` (a dummy wired to a signal net in the layout script) fails LVS of the squarer. The third, `bias_no_startup` (no start-up device), fails `startup` at slow_cold, where the cell stays dead for the whole 2 ms. Without the start-up device the cell still starts through leakage at tt and fast_hot, inside the row's limit, so only slow_cold catches it. The fourth, `comparator_wide_reference` (the comparator's reference diode drawn 16 um wide instead of 8 um, so every threshold unit halves), fails `model_threshold_low` at every corner (2.86 to 2.94 mV). The logic fault `correlator_no_reset_hold` (the correlator's fill count loaded full at reset instead of cleared) fails `logic_bench` with one failure, and `correlator_lag_blind` (no allowance for `det`'s lags in the run boundaries) fails `correlator_false_wakes` with 23 false wakes.
 
-The comparator now drives `det` through a regenerative stage and two inverters on vdda, with every bench loading `det` with one standard-cell input and 1 pF (`doc/notes_frontend.md`). Its own row `det_edge` takes the slowest 10% to 90% edge of `det` over the 10 mV frame, at most 1 us. It has no CI figure yet. `signoff sim signoff/rubberwake.toml wake_10mv` on commit 02b1f9e gives 0.026, 0.029 and 0.025 us at tt, slow_cold and fast_hot, with the same trim codes and thresholds within 0.01 mV of those above. `det` then rises 71.2, 66.0 and 78.4 us after the field comes on and falls 123.4, 133.2 and 104.4 us after it goes off, so the rise at tt is now also later than the plan's 70 us.
+The comparator drives `det` through a regenerative stage and two inverters on vdda, with every bench loading `det` with one standard-cell input and 1 pF (`doc/notes_frontend.md`), and `det_edge` holds its slowest 10% to 90% edge over the 10 mV frame under 1 us.
 
 `benches/squarer_dynamic.sp` feeds the drawn squarer with a full-wave rectified 125 kHz current and prints its gain against the law: 0.83, 0.85 and 0.91 at 5, 12 and 30 nA peak at tt (`signoff sim signoff/rubberwake.toml squarer_dynamic --corner tt`, extracted squarer). No row holds it. The shortfall is listed as `squarer_drive_bandwidth`.
 
@@ -122,7 +120,7 @@ This command builds the logic and passes the tests of the law-error measurement,
 
     apt-get update && apt-get install -y tcl make && make all test
 
-`make signoff` runs the models configuration. `.ci/run` does all of this, prints the open items and runs `signoff run` on every configuration in `signoff/`. The last full run of `.ci/run` on a clean clone (commit 2e474bb) took 30 minutes (199 CPU minutes) on 8 cores, with nothing else running.
+`make signoff` runs the models configuration. `.ci/run` does all of this, prints the open items and runs `signoff run` on every configuration in `signoff/`. The last full run of `.ci/run` on a clean clone (commit 5ca1dfc) took 43 minutes (254 CPU minutes) on 8 cores, with nothing else running.
 
 ## Records
 

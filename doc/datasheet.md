@@ -38,9 +38,9 @@ The trim code sets the comparator's rising threshold to Iu (12 + 2 code), and it
 |---|---|---|
 | typical | 4 | 4.03 mV |
 | slow | 2 | 3.89 mV |
-| fast | 5 | 4.04 mV |
+| fast | 5 | 4.03 mV |
 
-The codes come from the trim search of the `wake_10mv` bench (`signoff run` of commit 1a89443, extracted core). The model's own search picks code 5 at the typical process and 4 at the slow one, because its energy lies above the transistors' (`doc/records/model_fit.md`).
+The codes come from the trim search of the `wake_10mv` bench (`signoff run` of commit 5ca1dfc, extracted core). The model's own search picks code 5 at the typical process and 4 at the slow one, because its energy lies above the transistors' (`doc/records/model_fit.md`).
 
 ![threshold against trim code](plot_threshold_trim.png)
 
@@ -52,19 +52,19 @@ Each figure names the run that made it. "Extracted" means that the squarer and r
 |---|---|---|---|---|---|---|
 | supply current, zero input, 1.08 to 1.32 V and 0 to 70 C (tt process) | 0.760 | 0.767 | 0.788 | uA | `make supply_current` | extracted |
 | correlator supply current at 32.768 kHz | | 0.28 | | uA | `logic_flow` (routed, typical Liberty, 0.1 toggles per cycle) | routed layout |
-| threshold after trim, 1.2 V and 27 C | 3.89 | 4.03 | 4.04 | mV | `wake_10mv`, trim search | extracted |
+| threshold after trim, 1.2 V and 27 C | 3.89 | 4.03 | 4.03 | mV | `wake_10mv`, trim search | extracted |
 | threshold held over 1.08 to 1.32 V and 0 to 70 C | 3.64 | | 4.47 | mV | `model` bench at each corner | model |
 | threshold temperature coefficient, tt, 1.2 V | | +6.6 | | uV/C | `make records_model` | model |
 | threshold supply coefficient, tt, 27 C | | −0.67 | | mV/V | `make records_model` | model |
 | threshold held over supply and temperature with `ibias` at 45 and 55 nA | 3.55 | | 4.58 | mV | `make records_model` | model |
-| wake latency at 10 mV, end of the last bit to `wake` | −34.8 | −4.2 | −4.2 | us | `wake_10mv` | extracted |
+| wake latency at 10 mV, end of the last bit to `wake` | 392 | 423 | 423 | us | `wake_10mv` | extracted |
 | wakes at 3 mV | | 0 | 0 | | `wake_3mv` | extracted |
-| `det` rise after the field comes on, 10 mV | 66.0 | 71.2 | 78.4 | us | `wake_10mv` (`det_rise_us`), `signoff sim` on 02b1f9e | extracted |
-| `det` fall after the field goes off, 10 mV | 104.4 | 123.4 | 133.2 | us | `wake_10mv` (`det_fall_us`), `signoff sim` on 02b1f9e | extracted |
-| `det` 10% to 90% edge into one standard-cell input and 1 pF, slowest of the frame | 0.025 | 0.026 | 0.029 | us | `wake_10mv` (`det_edge_us`), `signoff sim` on 02b1f9e | extracted |
+| `det` rise after the field comes on, 10 mV | 66.0 | 71.2 | 78.4 | us | `wake_10mv` (`det_rise_us`) | extracted |
+| `det` fall after the field goes off, 10 mV | 104.4 | 123.4 | 133.2 | us | `wake_10mv` (`det_fall_us`) | extracted |
+| `det` 10% to 90% edge into one standard-cell input and 1 pF, slowest of the frame | 0.025 | 0.025 | 0.029 | us | `wake_10mv` (`det_edge_us`) | extracted |
 | squarer law error, Iin 5 to 40 nA, Iref 10 nA | 0.64 | 0.87 | 3.41 | % | `squarer_law` | extracted |
 | energy gain spread before trim, σ/mean, 30 seeds | | 0.098 | | | `gain_spread` (tt) | extracted |
-| energy shift under 50 mV p-p 1 MHz supply ripple, 10 mV input | 0.34 | | 0.43 | % | `psr_energy` | extracted |
+| energy shift under 50 mV p-p 1 MHz supply ripple, 10 mV input | 0.18 | | 0.40 | % | `psr_energy` | extracted |
 | worst phase margin of the feedback loops | 47.9 | | 49.0 | deg | `stability` | extracted |
 | bias settling after a 10 us supply ramp | 105 | | 114 | us | `startup` | schematic |
 | input noise density across the tank at 125 kHz (estimate) | 148 | 160 | 170 | nV/√Hz | `make noise` | schematic, .noise |
@@ -72,7 +72,7 @@ Each figure names the run that made it. "Extracted" means that the squarer and r
 | energy at 10 mV, steady carrier | 29.2 | 33.0 | 33.0 | nA | `model` bench (transistor front end) | extracted |
 | model against transistors, energy at 5 and 10 mV, the worse | | 6.7 | 13.7 | % | `make model_params` (tt typical, slow_cold maximum) | model and extracted |
 
-The figures of `wake_10mv`, `wake_3mv`, `squarer_law`, `gain_spread`, `psr_energy`, `stability` and `startup` are those of `signoff run signoff/rubberwake.toml` in CI on a clean clone of commit 1a89443, whose circuits are those described here apart from the comparator's output stage. The three rows of `det` come from `signoff sim signoff/rubberwake.toml wake_10mv` at each corner on commit 02b1f9e, which has that stage, and the stage leaves the thresholds within 0.04% of their earlier values. The noise figures are estimates from ngspice's .noise analysis at the zero-input operating point, so the switching of the class-B rectifier is not in them. At the threshold of about 4 mV the estimated noise over the detector's band is about 100 times smaller than the signal.
+The figures of `wake_10mv` (with the three rows of `det`), `wake_3mv`, `squarer_law`, `gain_spread`, `psr_energy`, `stability`, `startup`, `model` and `logic_flow` are those of `signoff run signoff/rubberwake.toml` in CI on a clean clone of commit 5ca1dfc. The noise figures are estimates from ngspice's .noise analysis at the zero-input operating point, so the switching of the class-B rectifier is not in them. At the threshold of about 4 mV the estimated noise over the detector's band is about 100 times smaller than the signal.
 
 ![supply current](plot_supply_current.png)
 
