@@ -47,7 +47,7 @@ A 16-bit code is the parameter `CODE_BITS = 16`, with the same boundaries up to 
 | hold after a set | 64 samples (1.95 ms) |
 | matches after reset | once `CODE_BITS` bits decided since reset are in the register, about 65 samples (1.97 ms) with `det` low |
 
-A bit is decided only when its run has ended or grown past the next boundary, and the last bit of a high run waits 6 samples into the low run, so `wake` rises after the frame's last bit has ended. With a `det` that follows the field exactly, the latency from the end of the last bit to the rising edge of `wake` is 264 to 302 µs in `tests/logic/correlator_tb.sv`. The receiver's own `det` adds its lags, and the 10 mV frame wakes 423 µs after its last bit at tt (`signoff sim signoff/rubberwake.toml wake_10mv --corner tt`, schematics).
+A bit is decided only when its run has ended or grown past the next boundary, and the last bit of a high run waits 6 samples into the low run, so `wake` rises after the frame's last bit has ended. With a `det` that follows the field exactly, the latency from the end of the last bit to the rising edge of `wake` is 264 to 302 µs in `tests/logic/correlator_tb.sv`. The receiver's own `det` adds its lags, and the 10 mV frame wakes 423 µs after its last bit at tt and slow_cold and 392 µs at fast_hot (`wake_10mv` in CI of commit 5ca1dfc, extracted core).
 
 With the lag difference stepped by 8 µs at two clock phases and at nominal and ±2% bit rates, every own frame woke once and no one-bit neighbour woke from −32 to +104 µs, and both failed from −40 and +112 µs (run once in a scratch copy of the frame sweep, not part of the test set). The rows hold 0 to 88 µs, so the margin is 32 µs below and 16 µs above. Near the threshold `det` rises late and falls early, and the lag difference drops below −32 µs. The model then decodes no 4 mV frame at any corner and every 4.5 mV frame (`make records_model`, `doc/records/wake_amplitude.md`). The receiver's 5 mV frame at tt, at −66 µs, decodes because 0x35 has runs of one and two bits only, whose boundaries sit lower (`wake_5mv`).
 
