@@ -237,18 +237,35 @@ proc bench::run_folder {name} {
     return $folder
 }
 
-# Compile Icarus sources with top module top into image, failing on a warning, and return what vvp prints
-proc bench::icarus {top image sources {options {}}} {
+# Fail unless every source is readable and every tool is on PATH
+proc bench::need {sources tools} {
     foreach path $sources {
         if {![file readable $path]} {
             bench::fail "$path is missing"
         }
     }
-    foreach tool {iverilog vvp} {
+    foreach tool $tools {
         if {[auto_execok $tool] eq ""} {
             bench::fail "$tool not found on PATH"
         }
     }
+}
+
+# Run a compiled testbench, keep what it prints in log, and fail when it stops early
+proc bench::run_testbench {label command log} {
+    puts "[file rootname [file tail $::argv0]]: running $label"
+    set status [catch {exec {*}$command 2>@1} output]
+    bench::write_text $log $output
+    puts $output
+    if {$status} {
+        bench::fail "$label stopped before the end: [lindex [split $output \n] end]"
+    }
+    return $output
+}
+
+# Compile Icarus sources with top module top into image, failing on a warning, and return what vvp prints
+proc bench::icarus {top image sources {options {}}} {
+    bench::need $sources {iverilog vvp}
     file delete -force $image
     puts "[file rootname [file tail $::argv0]]: compiling [llength $sources] files"
     if {[catch {exec iverilog -g2012 -Wall -s $top {*}$options -o $image {*}$sources 2>@1} message]} {
@@ -257,26 +274,12 @@ proc bench::icarus {top image sources {options {}}} {
     if {[regexp -nocase {warning} $message]} {
         bench::fail "iverilog printed warnings: $message"
     }
-    puts "[file rootname [file tail $::argv0]]: running $top"
-    set status [catch {exec vvp -n $image 2>@1} output]
-    bench::write_text [file rootname $image].log $output
-    puts $output
-    if {$status} {
-        bench::fail "vvp stopped before the end: [lindex [split $output \n] end]"
-    }
-    return $output
+    return [bench::run_testbench $top [list vvp -n $image] [file rootname $image].log]
 }
 
 # Build a Verilator binary of top in folder, failing on any warning, and return what it prints
 proc bench::verilator {top folder sources {options {}}} {
-    foreach path $sources {
-        if {![file readable $path]} {
-            bench::fail "$path is missing"
-        }
-    }
-    if {[auto_execok verilator] eq ""} {
-        bench::fail "verilator not found on PATH"
-    }
+    bench::need $sources verilator
     set build [file join $folder obj_dir]
     file delete -force $build
     puts "[file rootname [file tail $::argv0]]: verilating [llength $sources] files"
@@ -287,14 +290,7 @@ proc bench::verilator {top folder sources {options {}}} {
     if {[regexp {%Warning} $message]} {
         bench::fail "verilator printed warnings: $message"
     }
-    puts "[file rootname [file tail $::argv0]]: running $top"
-    set status [catch {exec [file join $build $top] 2>@1} output]
-    bench::write_text [file join $folder $top.log] $output
-    puts $output
-    if {$status} {
-        bench::fail "$top stopped before the end: [lindex [split $output \n] end]"
-    }
-    return $output
+    return [bench::run_testbench $top [list [file join $build $top]] [file join $folder $top.log]]
 }
 
 # Read a count that a testbench prints exactly once as name = N
